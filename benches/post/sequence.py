@@ -1,0 +1,38 @@
+#!/usr/bin/env python3
+"""Count event errors of the channel and events benches from the comparator outputs."""
+
+import os
+import pathlib
+import re
+import sys
+
+sys.path.insert(0, str(pathlib.Path(__file__).resolve().parents[2]))
+
+from kiesipm import measure  # noqa: E402
+
+TIMING_THRESHOLD_C = 50e-15
+ENERGY_THRESHOLD_C = 0.5e-12
+WINDOW_S = 100e-9
+
+
+def main():
+    folder = pathlib.Path(os.environ["SIGNOFF_DIR"])
+    vdd = float(os.environ["SIGNOFF_VDD"])
+    log = (folder / "run.log").read_text()
+    expected = [(float(time), float(charge), float(charge) > TIMING_THRESHOLD_C, float(charge) > ENERGY_THRESHOLD_C)
+                for time, charge in re.findall(r"(?m)^event (\S+) (\S+)\s*$", log)]
+    if not expected:
+        raise SystemExit("no events in run.log")
+    time, out_t, out_e, _, _ = measure.read_columns(folder / "outputs.txt", 4)
+    timing = measure.pulses(time, out_t, vdd / 2)
+    energy = measure.pulses(time, out_e, vdd / 2)
+    errors, descriptions = measure.match_events(expected, timing, energy, WINDOW_S)
+    for line in descriptions:
+        print(f"# {line}")
+    print(f"timing_pulses = {len(timing)}")
+    print(f"energy_pulses = {len(energy)}")
+    print(f"errors = {errors}")
+
+
+if __name__ == "__main__":
+    main()

@@ -1,0 +1,34 @@
+.subckt channel in vtrim ibias_hv ibias_lv vref_t vref_e vth_t vth_e out_t out_e vdd33 vdd12 vss
+
+* BIAS
+Xbias ibias_hv ibias_lv vbp vbpc vac ib_mir ib_mirhv ib_tt ib_te ib_ct ib_ce vdd33 vdd12 vss bias
+
+* INPUT STAGE
+Xaux vtrim in gate vdd33_aux vss aux_amp
+Xrgc in gate drain tin eac vbp vbpc vdd33 vss rgc
+
+* MIRROR LOAD
+Xmirror drain tcopy eac ein vcn ib_mir ib_mirhv vac vss mirror
+
+* TIAS
+Xtia_t tin vref_t tout ib_tt vdd12 vss tia_timing
+Xtia_e ein vref_e eout ib_te vdd12 vss tia_energy
+
+* DISCRIMINATORS
+Xcomp_t tout vth_t out_t ib_ct vdd12 vss comparator_t
+Xcomp_e eout vth_e out_e ib_ce vdd12 vss comparator_e
+
+* PROBES
+* Zero-volt ammeters for the benches: the timing copy into its TIA, and the aux amplifier's supply.
+Vprobe_tcopy tcopy tin 0
+Vprobe_aux vdd33 vdd33_aux 0
+
+* WIRE LOADS
+* Estimated routing to the input pad, along the mirror gate lines and into both TIA inputs.
+Xw_in in vss cparasitic c=300f
+Xw_drain drain vss cparasitic c=150f
+Xw_vcn vcn vss cparasitic c=100f
+Xw_tin tin vss cparasitic c=60f
+Xw_ein ein vss cparasitic c=60f
+
+.ends channel

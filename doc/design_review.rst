@@ -1,0 +1,83 @@
+Design review of the channel plan
+=================================
+
+The plan was read by reviewers who had no part in it, with only the specification and the plan in
+hand. They worked concrete cases by hand arithmetic and reported faults they could show. Each row
+below gives the failing case, its severity, what the plan now does about it, and the bench that
+covers it. A second reading added case 9, which was also found by arithmetic only.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 40 12 30 14
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix or reason for none
+     - Covered by
+   * - 1
+     - 100 pC at the slow corners. With RE = 19 kOhm and CE = 2.6 pF the energy peak is 0.61 V,
+       so the output reaches 0.91 V against a 0.90 V ceiling at 1.08 V, and the INL items already
+       used the whole 1%.
+     - blocks ``inl``
+     - RE = 17 kOhm with CE = 2.9 pF (tau_E = 49 ns) gives 0.53 V to 0.56 V at every corner and an
+       output from 0.26 V to 0.86 V. The INL budget is split again to leave 0.3%.
+     - ``linearity`` (rows ``inl`` and ``full_scale``) at ss_hot and ss_cold
+   * - 2
+     - 100 pC at ss_cold. The timing TIA saturates above about 1 pC, a 0.40 V clamp sets the timing
+       copy's drain, and a copy with a stacked HV cascode needs 0.5 V to 1.0 V at 2.9 mA. It enters
+       triode and pulls 0.1 pC to 0.4 pC from the shared gate line before the energy peak.
+     - costs ``inl`` margin
+     - Wide-swing LV cascoded mirror with copy drains near 0.25 V and 0.45 V of compliance, a
+       decoupled cascode gate line, ``vref_t`` = 0.70 V and the clamp at 0.60 V.
+     - ``linearity`` prints the timing copy's Vds - Vdsat at the 100 pC peak
+   * - 3
+     - Start-up with the aux amplifier dead. ``in`` settles near the mirror input or pins at vdd33,
+       and a bench that compares ``in`` with its own final value passes.
+     - blocks ``startup``
+     - ``settle_us`` is judged against ``vtrim`` and the aux bias current, and a run that never
+       gets there reports its full length. A second case ramps vdd33 over 10 us with vdd12 1 us late.
+     - ``startup`` and the planted start-up fault
+   * - 4
+     - Power-up. Isub comes up with vdd33 while M1 carries nothing, RT cannot take 600 uA, and the
+       LV timing input rises to about 2 V until a clamp to vdd12 conducts.
+     - overstress, no row
+     - A clamp keeps the timing input below 1.2 V. ``startup`` prints the highest timing-input
+       voltage and runs once with vdd33 leading.
+     - ``startup`` (printed ``timing_input_max_v``)
+   * - 5
+     - A 1 pC event 1 us to 4.5 us after a 100 pC event sits in the 6% AC-coupling undershoot and
+       stays under the energy threshold, so a good circuit fails ``events`` or ``channel``.
+     - fails ``events_tt`` on a good circuit
+     - Event gaps of 1 us + 1.5 us ln(Q/5 pC), dark pulses 0.5 us from events, and ``channel`` in
+       rising charge order. The dead time goes into the datasheet.
+     - ``events_tt``, ``channel``
+   * - 6
+     - SNR at 100 fC at ss_hot with a 1.7 mA aux amplifier. vn reaches 2.3 nV/rtHz and the shunt
+       noise 19 pA/rtHz, so the SNR is 19.7 dB.
+     - blocks ``snr``
+     - Aux amplifier at 2.7 mA with 1.75 mA in the pair, vn <= 1.5 nV/rtHz at tt and 1.8 nV/rtHz
+       at ss_hot. kT = 1/2 is kept as a 1 mW lever.
+     - ``snr`` at every corner, ``power``
+   * - 7
+     - Phase margin at ss_cold. gm1 >= 12 mS needs gm/ID = 20, so M1 grows to 3.5 pF to 8 pF of gate,
+       the aux output pole falls to 19 MHz to 69 MHz and the margin to 46 to 54 degrees.
+     - blocks ``rgc_loop``
+     - gm1 >= 10 mS at ss_hot with about 3.5 pF of gate, aux Gm >= 15 mS into at most 3.6 pF, and a
+       lead network (0.67 kOhm, 50 pF) that flattens the aux gain to 20 dB above 5 MHz.
+     - ``rgc_loop`` at ss_cold, ``zin`` at ss_hot
+   * - 8
+     - CI time. 86 runs, and ``.tran 1n 400u`` in the ramp deck forces 400,000 points per run.
+     - costs the 30 minute aim
+     - The ramp deck sets a 20 ns maximum step, and the plan carries a run table.
+     - wall time of ``.ci/run``
+   * - 9
+     - Trim ramp with noise at tt. The 1 mV/us ramp through the 320 pF sensor is a steady 0.32 uA,
+       a 6.4 mV pedestal under an 11.2 mV threshold. With about 1.65 mV rms of noise the margin is
+       2.9 sigma, and noise near 10 MHz would cross it at about 150 kHz, roughly 15 false fires in
+       a 100 us ramp. A noiseless transient reports none.
+     - fails ``ramp`` on a noisy circuit
+     - ``ramp`` also counts a false fire wherever the threshold minus the peak timing output is
+       under five times the rms output noise from ``.noise``. Cancelling the pedestal ahead of
+       ``comparator_t`` is still open.
+     - ``ramp`` and ``ramp_mismatch``

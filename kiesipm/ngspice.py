@@ -1,0 +1,52 @@
+"""Plain ngspice runs on the IHP SG13G2 models, for design scripts outside sign-off."""
+
+import os
+import pathlib
+import subprocess
+
+KIT = pathlib.Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2" / "libs.tech" / "ngspice"
+
+# CORNERS
+# Process, temperature and supplies, as the specification's corner table has them.
+CORNERS = {
+    "tt": {"process": "tt", "temp": 27, "vdd": 1.2, "vdd33": 3.3, "passive": "typ"},
+    "ss_hot": {"process": "ss", "temp": 85, "vdd": 1.08, "vdd33": 2.97, "passive": "wcs"},
+    "ss_cold": {"process": "ss", "temp": -20, "vdd": 1.08, "vdd33": 2.97, "passive": "wcs"},
+    "ff_cold": {"process": "ff", "temp": -20, "vdd": 1.32, "vdd33": 3.63, "passive": "bcs"},
+}
+
+
+def header(corner):
+    setting = CORNERS[corner]
+    folder = KIT / "models"
+    lines = [f".lib {folder}/cornerMOSlv.lib mos_{setting['process']}",
+             f".lib {folder}/cornerMOShv.lib mos_{setting['process']}",
+             f".lib {folder}/cornerRES.lib res_{setting['passive']}",
+             f".lib {folder}/cornerCAP.lib cap_{setting['passive']}",
+             f".temp {setting['temp']}",
+             f".param vdd={setting['vdd']} vdd33={setting['vdd33']}"]
+    return "\n".join(lines) + "\n"
+
+
+def spiceinit():
+    lines = ["set num_threads=1", "set ng_nomodcheck"]
+    lines += [f"osdi {path}" for path in sorted((KIT / "osdi").glob("*.osdi"))]
+    return "\n".join(lines) + "\n"
+
+
+def run(deck, folder, name="run", timeout=600):
+    """Run one deck in its own folder on one thread; return the log text, raising on any ngspice error."""
+    folder = pathlib.Path(folder)
+    folder.mkdir(parents=True, exist_ok=True)
+    (folder / ".spiceinit").write_text(spiceinit())
+    path = folder / f"{name}.sp"
+    path.write_text(deck)
+    environment = dict(os.environ, SPICE_USERINIT_DIR=str(folder), PDK="ihp-sg13g2", OMP_NUM_THREADS="1")
+    done = subprocess.run(["ngspice", "-b", path.name], cwd=folder, env=environment,
+                          capture_output=True, text=True, timeout=timeout)
+    log = done.stdout + done.stderr
+    (folder / f"{name}.log").write_text(log)
+    bad = [line for line in log.splitlines() if line.lower().startswith(("error", "fatal")) or "too small" in line]
+    if done.returncode != 0 or bad:
+        raise RuntimeError(f"ngspice failed in {folder}: {bad[:3] or done.returncode}")
+    return log
