@@ -13,8 +13,10 @@ Ibias_lv 0 ibias_lv 10u
 
 * REFERENCES
 Vtrim_src vtrim_s 0 {vtrim}
-Rtrim vtrim_s vtrim 1k
-Ctrim vtrim 0 10p
+* The trim DAC drives the pin through 10 ohm and a 100 nF board capacitor, a filter that keeps
+* its noise below 160 kHz, far under the timing band.
+Rtrim vtrim_s vtrim 10
+Ctrim vtrim 0 100n
 Vref_t_src vref_t_s 0 0.70
 Rref_t vref_t_s vref_t 1k
 Vref_e_src vref_e_s 0 0.30
@@ -26,7 +28,8 @@ Rth_e vth_e_s vth_e 1k
 
 * SENSOR
 Vcathode cathode 0 0
-Xsensor in cathode junction sipm
+Xsensor anode cathode junction sipm
+Vprobe_in anode in 0
 
 * CHANNEL
 Xdut in vtrim ibias_hv ibias_lv vref_t vref_e vth_t vth_e out_t out_e vdd33 vdd12 vss channel

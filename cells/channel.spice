@@ -4,7 +4,7 @@
 Xbias ibias_hv ibias_lv vbp vbpc vac ib_mir ib_mirhv ib_tt ib_te ib_ct ib_ce vdd33 vdd12 vss bias
 
 * INPUT STAGE
-Xaux vtrim in gate vdd33_aux vss aux_amp
+Xaux vtrim in gate_aux vdd33_aux vss aux_amp
 Xrgc in gate drain tin eac vbp vbpc vdd33 vss rgc
 
 * MIRROR LOAD
@@ -19,9 +19,11 @@ Xcomp_t tout vth_t out_t ib_ct vdd12 vss comparator_t
 Xcomp_e eout vth_e out_e ib_ce vdd12 vss comparator_e
 
 * PROBES
-* Zero-volt ammeters for the benches: the timing copy into its TIA, and the aux amplifier's supply.
+* Zero-volt sources for the benches: the timing copy into its TIA, the aux amplifier's supply,
+* and the loop break at the gate of M1.
 Vprobe_tcopy tcopy tin 0
 Vprobe_aux vdd33 vdd33_aux 0
+Vprobe_gate gate_aux gate 0
 
 * WIRE LOADS
 * Estimated routing to the input pad, along the mirror gate lines and into both TIA inputs.

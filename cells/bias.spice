@@ -1,0 +1,45 @@
+.subckt bias ibias_hv ibias_lv vbp vbpc vac ib_mir ib_mirhv ib_tt ib_te ib_ct ib_ce vdd33 vdd12 vss
+
+* HV REFERENCE
+* Stacked diodes give the sinks a cascode, because the vbp sink sits 1.8 V above the reference.
+XMref_hv_cas ibias_hv ibias_hv ref_hv vss sg13_hv_nmos w=20u l=1u ng=2
+XMref_hv ref_hv ref_hv vss vss sg13_hv_nmos w=20u l=1u ng=2 ; 20 uA at 1 uA/um
+XMsnk_bp bp_sink ref_hv vss vss sg13_hv_nmos w=24u l=1u ng=2 ; 24 uA for vbp
+XMsnk_bp_cas vbp ibias_hv bp_sink vss sg13_hv_nmos w=24u l=1u ng=2
+XMsnk_bpc bpc_sink ref_hv vss vss sg13_hv_nmos w=6u l=1u ng=1 ; 6 uA for vbpc
+XMsnk_bpc_cas vbpc ibias_hv bpc_sink vss sg13_hv_nmos w=6u l=1u ng=1
+
+* SOURCE GATE LINES
+* Wide-swing diode: vbp is taken from the cascode drain, so the unit replicas carry the rgc sources' Vds.
+XMbp_src bp_mid vbp vdd33 vdd33 sg13_hv_pmos w=80u l=1u ng=8 ; one rgc unit, 24 uA
+XMbp_cas vbp vbpc bp_mid vdd33 sg13_hv_pmos w=80u l=0.6u ng=8
+XRbpc vdd33 bpc_mid vss rppd w=0.5u l=80u ; 42 kOhm, 0.25 V across the unit sources
+XMbpc_diode vbpc vbpc bpc_mid vdd33 sg13_hv_pmos w=20u l=0.6u ng=2 ; cascode density, 0.3 uA/um
+
+* MIRROR HV BIAS
+XMmhv_src mhv_mid vbp vdd33 vdd33 sg13_hv_pmos w=33.3u l=1u ng=3 ; 10 uA
+XMmhv_cas ib_mirhv vbpc mhv_mid vdd33 sg13_hv_pmos w=33.3u l=0.6u ng=3
+
+* VAC FOLLOWER
+* A PMOS follower, because vac must sink the energy node's DC current through Rdc.
+XMvac_ref_src vref_mid vbp vdd33 vdd33 sg13_hv_pmos w=40u l=1u ng=4 ; 12 uA
+XMvac_ref_cas vac_ref vbpc vref_mid vdd33 sg13_hv_pmos w=40u l=0.6u ng=4
+XMvac_replica vac_gate vac_gate vac_ref vac_ref sg13_hv_pmos w=20u l=1u ng=2 ; replica of the follower at 0.6 uA/um
+XRvac vac_gate vss vss rppd w=0.5u l=160u ; 83 kOhm
+XMvac_pull_src vpull_mid vbp vdd33 vdd33 sg13_hv_pmos w=100u l=1u ng=10 ; 30 uA
+XMvac_pull_cas vac vbpc vpull_mid vdd33 sg13_hv_pmos w=100u l=0.6u ng=10
+XMvac_follow vss vac_gate vac vac sg13_hv_pmos w=50u l=1u ng=5
+XCvac vac vss cap_cmim w=40u l=40u
+XCvac_gate vac_gate vss cap_cmim w=20u l=20u
+
+* LV CURRENTS
+XMref_lv ibias_lv ibias_lv vss vss sg13_lv_nmos w=8u l=4u ng=2 ; long for gds, the sink drain sits 0.4 V higher
+XMsnk_lv vbp_lv ibias_lv vss vss sg13_lv_nmos w=8u l=4u ng=2
+XMdiode_lv vbp_lv vbp_lv vdd12 vdd12 sg13_lv_pmos w=20u l=2u ng=2 ; gm/ID 13, vdsat 0.15 V
+XMib_mir ib_mir vbp_lv vdd12 vdd12 sg13_lv_pmos w=20u l=2u ng=2
+XMib_tt ib_tt vbp_lv vdd12 vdd12 sg13_lv_pmos w=20u l=2u ng=2
+XMib_te ib_te vbp_lv vdd12 vdd12 sg13_lv_pmos w=20u l=2u ng=2
+XMib_ct ib_ct vbp_lv vdd12 vdd12 sg13_lv_pmos w=20u l=2u ng=2
+XMib_ce ib_ce vbp_lv vdd12 vdd12 sg13_lv_pmos w=20u l=2u ng=2
+
+.ends bias
