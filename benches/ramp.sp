@@ -1,0 +1,97 @@
+ramp: no charge, the trim swept 100 mV into each end of its range and back at 1 mV/us
+.param vtrim=1.80 vth_t=0.80 vth_e=0.35
+.include benches/board.spice
+.include benches/sensor.spice
+.include cells/channel.spice
+
+* CHARGE
+Xprobe cathode junction charge q=50f t0=1u
+
+.control
+* KLU returns wrong noise, so the sparse solver is used throughout.
+option sparse
+alter @vcathode[acmag] = 1
+set fires = 0
+set edges = 0
+set margin = 1e3
+set noise = 0
+set threshold = 0
+set baseline = 0
+
+* ENDS
+* Each end starts 100 mV inside the range (1.70 V to 2.20 V), reaches the end after 100 us and returns.
+* Every figure of an end starts at a failing value, so an analysis that stops leaves a count behind.
+foreach inner 1.80 2.10
+  set end_noise = 1e3
+  set end_threshold = 0
+  set end_baseline = 0
+  set end_fires = 100
+  if $inner < 1.95
+    let outer = $inner - 0.1
+  else
+    let outer = $inner + 0.1
+  end
+  set outer = "$&outer"
+  alter vtrim_src dc = $inner
+  alter @vtrim_src[pwl] = [ 0 $inner 1 $inner ]
+
+  * NOISE
+  * A save list leaves the noise analysis with no data, so it is cleared here and set again after.
+  delete all
+  noise v(xdut.tout) vcathode dec 20 10k 1g 1
+  let end_noise_mv = onoise_total * 1e3
+  set end_noise = "$&end_noise_mv"
+  save v(xdut.tout) v(out_t) v(vdd12)
+
+  * THRESHOLD
+  tran 0.5n 2.5u
+  let before = (time ge 0.8e-6) and (time lt 1e-6)
+  let end_baseline_mv = mean(v(xdut.tout) * before) / mean(before) * 1e3
+  let level = vecmax(v(xdut.tout) * (time ge 1e-6))
+  let end_threshold_mv = level * 1e3
+  set end_baseline = "$&end_baseline_mv"
+  set end_threshold = "$&end_threshold_mv"
+  alter vth_t_src dc = $&level
+  alter @vtrim_src[pwl] = [ 0 $inner 3e-6 $inner 103e-6 $outer 203e-6 $inner ]
+
+  * RAMP
+  * The probe pulse at 1 us falls before the record starts at 2.5 us.
+  tran 20n 203u 2.5u 20n
+  let n = length(time)
+  let half = v(vdd12)[0] / 2
+  let high = v(out_t) gt half
+  let rises = (high[1,n-1] - high[0,n-2]) gt 0.5
+  let count = floor(mean(rises) * length(rises) + 0.5) + high[0] + 100 * (time[n-1] lt 202e-6)
+  set end_fires = "$&count"
+  let edges = $edges + count
+  set edges = "$&edges"
+  let end_margin_mv = $end_threshold - vecmax(v(xdut.tout)) * 1e3
+  if end_margin_mv < 5 * $end_noise
+    let count = $end_fires + 1
+    set end_fires = "$&count"
+  end
+  echo "trim end from $inner V to $outer V: fires $end_fires, noise $end_noise mV, threshold $end_threshold mV, baseline $end_baseline mV"
+  print end_margin_mv
+
+  let total = $fires + $end_fires
+  set fires = "$&total"
+  if end_margin_mv < $margin
+    set margin = "$&end_margin_mv"
+    set noise = "$end_noise"
+    set threshold = "$end_threshold"
+    set baseline = "$end_baseline"
+  end
+end
+
+* FIGURES
+* Threshold, baseline and noise are those of the end with the smaller margin.
+let false_fires = $fires
+let edge_fires = $edges
+let noise_fires = false_fires - edge_fires
+let ramp_margin_mv = $margin
+let noise_mv = $noise
+let threshold_mv = $threshold
+let baseline_mv = $baseline
+print false_fires edge_fires noise_fires ramp_margin_mv noise_mv threshold_mv baseline_mv
+.endc
+.end

@@ -1,0 +1,74 @@
+trigger: ten 100 fC pulses 1 us apart against a timing threshold at the 50 fC level
+.param vtrim=1.95 vth_t=0.80 vth_e=0.35
+.include benches/board.spice
+.include benches/sensor.spice
+.include cells/channel.spice
+
+* CHARGES
+Xprobe cathode junction charge q=50f t0=1u
+Xq0 cathode junction charge q=100f t0=3u
+Xq1 cathode junction charge q=100f t0=4u
+Xq2 cathode junction charge q=100f t0=5u
+Xq3 cathode junction charge q=100f t0=6u
+Xq4 cathode junction charge q=100f t0=7u
+Xq5 cathode junction charge q=100f t0=8u
+Xq6 cathode junction charge q=100f t0=9u
+Xq7 cathode junction charge q=100f t0=10u
+Xq8 cathode junction charge q=100f t0=11u
+Xq9 cathode junction charge q=100f t0=12u
+
+.control
+save v(xdut.tout) v(out_t) v(vdd12)
+
+* THRESHOLD
+tran 0.5n 2.5u
+* A baseline still drifting before the probe means the operating point had not settled.
+let before = (time ge 0.8e-6) and (time lt 1e-6)
+let earlier = (time ge 0.3e-6) and (time lt 0.5e-6)
+let baseline = mean(v(xdut.tout) * before) / mean(before)
+let drift = baseline - mean(v(xdut.tout) * earlier) / mean(earlier)
+let threshold = vecmax(v(xdut.tout) * (time ge 1e-6))
+let baseline_mv = baseline * 1e3
+let threshold_mv = threshold * 1e3
+let step_mv = threshold_mv - baseline_mv
+let drift_mv = drift * 1e3
+print baseline_mv threshold_mv step_mv drift_mv
+alter vth_t_src dc = $&threshold
+
+* PULSES
+* The probe pulse at 1 us falls before the record starts at 2.5 us.
+tran 0.5n 13u 2.5u
+let n = length(time)
+let half = v(vdd12)[0] / 2
+let high = v(out_t) gt half
+let rises = (high[1,n-1] - high[0,n-2]) gt 0.5
+let moments = time[1,n-1]
+let total = floor(mean(rises) * length(rises) + 0.5)
+let seen = 0
+let missed = 0
+let extra = 0
+let k = 0
+while k < 10
+  let start = 3e-6 + k * 1e-6
+  let inside = (moments ge start) and (moments lt start + 1e-6)
+  let count = floor(mean(rises * inside) * length(rises) + 0.5)
+  let seen = seen + count
+  if count < 0.5
+    let missed = missed + 1
+  end
+  if count > 1.5
+    let extra = extra + count - 1
+  end
+  let k = k + 1
+end
+let extra_pulses = extra + total - seen
+
+* A record that starts or ends high is truncated and cannot be counted.
+if high[0] > 0.5 or high[n-1] > 0.5
+  let missed = 10
+end
+let missed_pulses = missed + extra_pulses
+let fired_pulses = total
+print missed_pulses extra_pulses fired_pulses
+.endc
+.end

@@ -1,0 +1,158 @@
+import math
+import pathlib
+
+import numpy
+
+
+def _finite(*arrays):
+    for array in arrays:
+        if not numpy.all(numpy.isfinite(array)):
+            raise ValueError("non-finite value in the data")
+
+
+def _same_length(*arrays):
+    if len({len(array) for array in arrays}) != 1:
+        raise ValueError("arrays of unequal length")
+
+
+def _increasing(axis):
+    if len(axis) > 1 and not numpy.all(numpy.diff(axis) > 0):
+        raise ValueError("the x axis does not increase")
+
+
+def read_columns(path, count):
+    """Read an ngspice wrdata file of `count` vectors; return the x axis and one array per vector."""
+    if count < 1:
+        raise ValueError("need at least one vector")
+    path = pathlib.Path(path)
+    if not path.is_file():
+        raise ValueError(f"{path}: no such file")
+    rows = []
+    for number, line in enumerate(path.read_text().splitlines(), start=1):
+        fields = line.split()
+        if not fields:
+            continue
+        if len(fields) != 2 * count:
+            raise ValueError(f"{path}:{number}: {len(fields)} fields, expected {2 * count}")
+        try:
+            rows.append([float(field) for field in fields])
+        except ValueError:
+            raise ValueError(f"{path}:{number}: not a number") from None
+    if not rows:
+        raise ValueError(f"{path}: no data")
+
+    table = numpy.array(rows).T
+    _finite(table)
+    axis = table[0]
+    for column in range(2, 2 * count, 2):
+        if not numpy.array_equal(table[column], axis):
+            raise ValueError(f"{path}: vectors on different x axes")
+    _increasing(axis)
+    return [axis] + [table[column] for column in range(1, 2 * count, 2)]
+
+
+def inl_percent(charges, peaks):
+    """Largest residual from a least-squares line, in percent of the peak at the largest charge."""
+    charges = numpy.asarray(charges, dtype=float)
+    peaks = numpy.asarray(peaks, dtype=float)
+    _same_length(charges, peaks)
+    if len(charges) < 3:
+        raise ValueError("need at least three points")
+    _finite(charges, peaks)
+
+    full_scale = peaks[numpy.argmax(charges)]
+    if full_scale <= 0:
+        raise ValueError("full scale is not positive")
+    matrix = numpy.column_stack([charges, numpy.ones_like(charges)])
+    coefficients = numpy.linalg.lstsq(matrix, peaks, rcond=None)[0]
+    residuals = peaks - matrix @ coefficients
+    return float(numpy.max(numpy.abs(residuals)) / full_scale * 100)
+
+
+def zin_max(freq, real, imag, low, high):
+    """Largest |Z| over the band [low, high]; the band edges are interpolated when not on the grid."""
+    freq = numpy.asarray(freq, dtype=float)
+    real = numpy.asarray(real, dtype=float)
+    imag = numpy.asarray(imag, dtype=float)
+    _same_length(freq, real, imag)
+    _finite(freq, real, imag)
+    _increasing(freq)
+    if not low < high:
+        raise ValueError("empty band")
+    if len(freq) == 0 or freq[0] > low or freq[-1] < high:
+        raise ValueError("the data do not cover the band")
+
+    magnitude = numpy.hypot(real, imag)
+    inside = magnitude[(freq >= low) & (freq <= high)]
+    edges = numpy.interp([low, high], freq, magnitude)
+    return float(max(numpy.max(edges), numpy.max(inside, initial=0.0)))
+
+
+def pulses(time, signal, threshold):
+    """(rise, fall) times where the signal goes above the threshold and back, linearly interpolated."""
+    time = numpy.asarray(time, dtype=float)
+    signal = numpy.asarray(signal, dtype=float)
+    _same_length(time, signal)
+    if len(time) < 2:
+        raise ValueError("record too short")
+    _finite(time, signal)
+    _increasing(time)
+    if signal[0] > threshold:
+        raise ValueError("record starts above the threshold")
+    if signal[-1] > threshold:
+        raise ValueError("record ends above the threshold")
+
+    above = signal > threshold
+    edges = numpy.flatnonzero(above[1:] != above[:-1]) + 1
+    crossings = []
+    for index in edges:
+        before, after = signal[index - 1], signal[index]
+        fraction = (threshold - before) / (after - before)
+        crossings.append(float(time[index - 1] + fraction * (time[index] - time[index - 1])))
+    return list(zip(crossings[0::2], crossings[1::2]))
+
+
+def match_events(expected, timing, energy, window):
+    """Count missing, extra and out-of-order pulses against the expected events.
+
+    expected holds (start, charge, wants_timing, wants_energy). A timing pulse belongs to an
+    event when it rises within `window` after the start. An energy pulse belongs to the last
+    event that started before it rises.
+    """
+    events = sorted(expected, key=lambda event: event[0])
+    errors = []
+
+    # ORDER
+    for name, train in (("timing", timing), ("energy", energy)):
+        for index in range(1, len(train)):
+            if train[index][0] < train[index - 1][1]:
+                errors.append(f"{name} pulse at {train[index][0] * 1e6:.3f} us is out of order")
+
+    # TIMING
+    claimed = set()
+    for start, charge, wants_timing, _ in events:
+        found = [index for index, pulse in enumerate(timing) if start <= pulse[0] <= start + window]
+        claimed.update(found)
+        wanted = 1 if wants_timing else 0
+        if len(found) != wanted:
+            errors.extend([f"event at {start * 1e6:.3f} us ({charge * 1e12:g} pC): "
+                           f"{len(found)} timing pulses, expected {wanted}"] * abs(len(found) - wanted))
+    for index, pulse in enumerate(timing):
+        if index not in claimed:
+            errors.append(f"timing pulse at {pulse[0] * 1e6:.3f} us belongs to no event")
+
+    # ENERGY
+    starts = [event[0] for event in events] + [math.inf]
+    owned = [[] for _ in events]
+    for pulse in energy:
+        owner = numpy.searchsorted(starts, pulse[0], side="right") - 1
+        if owner < 0:
+            errors.append(f"energy pulse at {pulse[0] * 1e6:.3f} us comes before every event")
+        else:
+            owned[owner].append(pulse)
+    for (start, charge, _, wants_energy), found in zip(events, owned):
+        wanted = 1 if wants_energy else 0
+        if len(found) != wanted:
+            errors.extend([f"event at {start * 1e6:.3f} us ({charge * 1e12:g} pC): "
+                           f"{len(found)} energy pulses, expected {wanted}"] * abs(len(found) - wanted))
+    return len(errors), errors
