@@ -11,35 +11,49 @@ XMsnk_bpc_cas vbpc ibias_hv bpc_sink vss sg13_hv_nmos w=6u l=1u ng=1
 
 * SOURCE GATE LINES
 * Wide-swing diode: vbp is taken from the cascode drain, so the unit replicas carry the rgc sources' Vds.
-XMbp_src bp_mid vbp vdd33 vdd33 sg13_hv_pmos w=80u l=1u ng=8 ; one rgc unit, 24 uA
+XMbp_src bp_mid vbp bp_deg vdd33 sg13_hv_pmos w=80u l=1u ng=8 ; one rgc unit, 24 uA
+XRbp_deg vdd33 bp_deg vss rppd w=1u l=16u ; 4.2 kOhm, as the unit in rgc
 XMbp_cas vbp vbpc bp_mid vdd33 sg13_hv_pmos w=80u l=0.6u ng=8
-XRbpc vdd33 bpc_mid vss rppd w=0.5u l=80u ; 42 kOhm, 0.25 V across the unit sources
+XRbpc vdd33 bpc_mid vss rppd w=0.5u l=89.5u ; 46.5 kOhm, 0.28 V across the unit sources and their resistors
 XMbpc_diode vbpc vbpc bpc_mid vdd33 sg13_hv_pmos w=20u l=0.6u ng=2 ; cascode density, 0.3 uA/um
 
 * MIRROR HV BIAS
-XMmhv_src mhv_mid vbp vdd33 vdd33 sg13_hv_pmos w=33.3u l=1u ng=3 ; 10 uA
+XMmhv_src mhv_mid vbp mhv_deg vdd33 sg13_hv_pmos w=33.3u l=1u ng=3 ; 10 uA
+XRmhv_deg vdd33 mhv_deg vss rppd w=0.5u l=19.2u ; 10 kOhm
 XMmhv_cas ib_mirhv vbpc mhv_mid vdd33 sg13_hv_pmos w=33.3u l=0.6u ng=3
 
 * VAC FOLLOWER
 * A PMOS follower, because vac must sink the energy node's DC current through Rdc.
-XMvac_ref_src vref_mid vbp vdd33 vdd33 sg13_hv_pmos w=40u l=1u ng=4 ; 12 uA
+XMvac_ref_src vref_mid vbp vref_deg vdd33 sg13_hv_pmos w=40u l=1u ng=4 ; 12 uA
+XRvac_ref_deg vdd33 vref_deg vss rppd w=0.5u l=16u ; 8.3 kOhm
 XMvac_ref_cas vac_ref vbpc vref_mid vdd33 sg13_hv_pmos w=40u l=0.6u ng=4
 XMvac_replica vac_gate vac_gate vac_ref vac_ref sg13_hv_pmos w=20u l=1u ng=2 ; replica of the follower at 0.6 uA/um
 XRvac vac_gate vss vss rppd w=0.5u l=160u ; 83 kOhm
-XMvac_pull_src vpull_mid vbp vdd33 vdd33 sg13_hv_pmos w=100u l=1u ng=10 ; 30 uA
-XMvac_pull_cas vac vbpc vpull_mid vdd33 sg13_hv_pmos w=100u l=0.6u ng=10
-XMvac_follow vss vac_gate vac vac sg13_hv_pmos w=50u l=1u ng=5
+XMvac_pull_src vpull_mid vbp vpull_deg vdd33 sg13_hv_pmos w=50u l=1u ng=5 ; 15 uA
+XRvac_pull_deg vdd33 vpull_deg vss rppd w=0.5u l=12.8u ; 6.7 kOhm
+XMvac_pull_cas vac vbpc vpull_mid vdd33 sg13_hv_pmos w=50u l=0.6u ng=5
+XMvac_follow vss vac_gate vac vac sg13_hv_pmos w=25u l=1u ng=5 ; replica density
 XCvac vac vss cap_cmim w=40u l=40u
 XCvac_gate vac_gate vss cap_cmim w=20u l=20u
 
 * LV CURRENTS
-XMref_lv ibias_lv ibias_lv vss vss sg13_lv_nmos w=8u l=4u ng=2 ; long for gds, the sink drain sits 0.4 V higher
-XMsnk_lv vbp_lv ibias_lv vss vss sg13_lv_nmos w=8u l=4u ng=2
-XMdiode_lv vbp_lv vbp_lv vdd12 vdd12 sg13_lv_pmos w=20u l=2u ng=2 ; gm/ID 13, vdsat 0.15 V
-XMib_mir ib_mir vbp_lv vdd12 vdd12 sg13_lv_pmos w=20u l=2u ng=2
-XMib_tt ib_tt vbp_lv vdd12 vdd12 sg13_lv_pmos w=20u l=2u ng=2
-XMib_te ib_te vbp_lv vdd12 vdd12 sg13_lv_pmos w=20u l=2u ng=2
-XMib_ct ib_ct vbp_lv vdd12 vdd12 sg13_lv_pmos w=20u l=2u ng=2
-XMib_ce ib_ce vbp_lv vdd12 vdd12 sg13_lv_pmos w=20u l=2u ng=2
+* Every device of the chain is degenerated, because the noise of the ib_mir copy reaches the timing
+* output through the mirror's cascode line down to low frequencies.
+XMref_lv ibias_lv ibias_lv ref_lv_deg vss sg13_lv_nmos w=8u l=4u ng=2 ; long for gds
+XRref_lv ref_lv_deg vss vss rppd w=0.5u l=19.2u ; 10 kOhm, 0.1 V
+XMsnk_lv vbp_lv ibias_lv snk_lv_deg vss sg13_lv_nmos w=8u l=4u ng=2
+XRsnk_lv snk_lv_deg vss vss rppd w=0.5u l=19.2u
+XMdiode_lv vbp_lv vbp_lv diode_lv_deg vdd12 sg13_lv_pmos w=20u l=2u ng=2 ; gm/ID 13, vdsat 0.15 V
+XRdiode_lv vdd12 diode_lv_deg vss rppd w=0.5u l=14.4u ; 7.5 kOhm, 75 mV keeps the copies within vdd12 - 0.25 V
+XMib_mir ib_mir vbp_lv ib_mir_deg vdd12 sg13_lv_pmos w=20u l=2u ng=2
+XRib_mir vdd12 ib_mir_deg vss rppd w=0.5u l=14.4u
+XMib_tt ib_tt vbp_lv ib_tt_deg vdd12 sg13_lv_pmos w=20u l=2u ng=2
+XRib_tt vdd12 ib_tt_deg vss rppd w=0.5u l=14.4u
+XMib_te ib_te vbp_lv ib_te_deg vdd12 sg13_lv_pmos w=20u l=2u ng=2
+XRib_te vdd12 ib_te_deg vss rppd w=0.5u l=14.4u
+XMib_ct ib_ct vbp_lv ib_ct_deg vdd12 sg13_lv_pmos w=20u l=2u ng=2
+XRib_ct vdd12 ib_ct_deg vss rppd w=0.5u l=14.4u
+XMib_ce ib_ce vbp_lv ib_ce_deg vdd12 sg13_lv_pmos w=20u l=2u ng=2
+XRib_ce vdd12 ib_ce_deg vss rppd w=0.5u l=14.4u
 
 .ends bias

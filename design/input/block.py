@@ -65,9 +65,9 @@ OP_PRINT = ["v(in)", "v(gate)", "v(drain)", "v(vbp)", "v(vbpc)", "v(vac)", "v(xr
             "v(xaux.tail)", "v(xaux.diode)",
             "v(eac)", "v(ib_mir)", "v(ib_mirhv)", "i(vprobe_aux)", "i(vsup33)", "i(vsup12)", "i(vtin)", "i(vtcopy)", "i(vtt)"]
 DEVICES = {"xrgc.xm1": "pmos", "xrgc.xmib_src": "pmos", "xrgc.xmib_cas": "pmos", "xrgc.xmsub_src": "pmos",
-           "xrgc.xmie_src": "pmos", "xaux.xmin_n": "nmos", "xaux.xmtail": "nmos", "xaux.xmsrc_n": "pmos",
-           "xaux.xmcas_n": "pmos", "xaux.xmncas_n": "nmos", "xaux.xmsink_n": "nmos", "xaux.xmcore_n1": "nmos",
-           "xbias.xmvac_follow": "pmos", "xaux.xmsu_inject": "nmos"}
+           "xrgc.xmsub_cas": "pmos", "xrgc.xmie_src": "pmos", "xaux.xmin_n0": "nmos", "xaux.xmtail": "nmos",
+           "xaux.xmsrc_n": "pmos", "xaux.xmcas_n": "pmos", "xaux.xmncas_n": "nmos", "xaux.xmsink_n": "nmos",
+           "xaux.xmcore_n1": "nmos", "xbias.xmvac_follow": "pmos", "xaux.xmsu_inject": "nmos"}
 for device, kind in DEVICES.items():
     for quantity in ("ids", "gm", "vds", "vdss"):
         OP_PRINT.append(f"@n.{device}.nsg13_hv_{kind}[{quantity}]")
