@@ -61,25 +61,47 @@ XMe1 ne min vss vss sg13_lv_nmos w=14u l=0.5u ng=4 $ one unit against 25 for kE 
 * CASCODES
 XMdc min vcnd nd vss sg13_lv_nmos w=350u l=0.5u ng=100 $ same density as the units, so every copy drain tracks
 XMtc tout vcn nt vss sg13_lv_nmos w=350u l=0.5u ng=100 $ 0.45 V compliance at 2.9 mA
-XMec nec vcn ne vss sg13_lv_nmos w=14u l=0.5u ng=4 $ one unit
+XMec nec vcne ne vss sg13_lv_nmos w=14u l=0.5u ng=4 $ one unit
 XMeh eac vhv nec vss sg13_hv_nmos w=10u l=0.45u ng=2 $ gm/ID 12 at 116 uA, holds the LV cascode below 1 V
 
 * CASCODE BIAS
 XMrc nshift ib nr vss sg13_lv_nmos w=1.2u l=0.5u $ 10 uA at the unit density of 2.9 mA
 XMrb nr vcn vss vss sg13_lv_nmos w=0.6u l=1u $ triode, sets the copy drains near 0.27 V at idle
-XRvcnd ib vcnd vss rppd w=0.5u l=20u $ no DC, keeps the bias source off the decoupled line
-XRvcn nshift vcn vss rppd w=0.5u l=20u $ no DC, as above
-XCvcnd vcnd vss cap_cmim w=30u l=30u $ 1.35 pF against the cascode source kick
+XRshift ib nshift vss rppd w=1u l=13u $ 3.4 kOhm, lifts the replica gate above vcn
+XRvcn nshift vcn vss rppd w=0.5u l=20u $ no DC, keeps the bias source off the decoupled line
 XCvcn vcn vss cap_cmim w=30u l=30u $ 1.35 pF
 
-* DIODE CASCODE OFFSET
-* The diode cascode drains at min, 0.3 V below the copies, and draws more Vgs through DIBL.
-* Its gate sits 34 mV above vcn so that the bottom devices see equal Vds at idle.
-XRshift ib nshift vss rppd w=1u l=13u $ 3.4 kOhm at 10 uA
+* ENERGY CASCODE GATE
+* A large charge drives the timing copy out of saturation, and its cascode then kicks vcn by tens of
+* millivolts. The energy cascode takes its gate through a 1 us low-pass, so the kick never reaches it.
+XRvcne vcn vcne vss rppd w=0.5u l=384u $ 200 kOhm, no DC
+XCvcne vcne vss cap_cmim w=58u l=58u $ 5 pF
+
+* DIODE CASCODE SERVO
+* The diode cascode drains at min, only 0.05 V to 0.15 V above its source, so no fixed gate offset
+* holds its source at the copies' level over corners. A slow amplifier sets vcnd so that the diode
+* bottom sees the timing bottom's Vds, integrating on XCvcnd. Its unity gain near 60 kHz keeps a
+* 100 pC pulse from moving vcnd by more than about half a millivolt.
+XMsa pa nt sa sa sg13_hv_pmos w=10u l=2u ng=2 $ gm/ID 7.5 at 5 uA, HV for the 0.9 V source lift
+XMsb vcnd nd sb sb sg13_hv_pmos w=10u l=2u ng=2 $ matches XMsa
+XRsa ibhv sa vss rppd w=0.5u l=193u $ 0.5% above XRsb, nulls the 3 mV systematic offset of the load
+XRsb ibhv sb vss rppd w=0.5u l=192u $ 100 kOhm degeneration, lowers gm to 8 uS
+XRpa pa na vss rppd w=0.5u l=77u $ 40 kOhm, brings the XMsa drain near the output level
+XMka na vcn ka vss sg13_lv_nmos w=4u l=0.5u $ load cascodes hold both load Vds equal
+XMkb vcnd vcn kb vss sg13_lv_nmos w=4u l=0.5u
+XMla ka na vss vss sg13_lv_nmos w=2u l=2u $ 5 uA near gm/ID 10
+XMlb kb na vss vss sg13_lv_nmos w=2u l=2u
+XCvcnd vcnd vss cap_cmim w=115u l=115u $ 20 pF integrator
+
+* SERVO START-UP
+* With vcnd at ground the diode cascode is off, min rises towards the input stage's rail and both
+* servo inputs sit at ground, a state the integrator leaves only after tens of microseconds. XMst
+* charges vcnd from the servo supply whenever min is one HV threshold above it, and is off in use.
+XMst ibhv min vcnd vss sg13_hv_nmos w=1u l=0.45u $ HV because min can reach the input stage's rail
 
 * HV CASCODE BIAS
-XMhb ibhv vhv nh vss sg13_hv_nmos w=1u l=0.45u $ 10 uA, gm/ID near 12
-XMlb nh nh vss vss sg13_lv_nmos w=0.5u l=2u $ long diode lifts vhv to about 1.7 V
+* The servo tail sits one HV PMOS Vgs and the degeneration above the copy drains, about 1.7 V,
+* which is the gate bias the energy HV cascode needs.
 XRhv ibhv vhv vss rppd w=0.5u l=20u $ no DC, isolates the decoupling
 XChv vhv vss cap_cmim w=20u l=20u $ 0.6 pF, one gate to hold
 

@@ -13,17 +13,21 @@ XMld nref nref vdd12 vdd12 sg13_lv_pmos w=56u l=1u ng=8 $ gm/ID 10 at 75 uA
 XMlo out nref vdd12 vdd12 sg13_lv_pmos w=56u l=1u ng=8 $ matches XMld
 
 * OUTPUT POLE
-XCout out vss cap_cmim w=40u l=40u $ second output pole near 10 MHz
+XCout out vss cap_cmim w=80u l=80u $ 9.6 pF, second pole for the best SNR at 100 fC
 
 * FEEDBACK
 XRt out in vss rppd w=1u l=77u $ 20 kOhm with the contact ends
-XCt out in cap_cmim w=26u l=26u $ second-order shaping with the input capacitance
+XCt out in cap_cmim w=18.3u l=18.3u $ 0.5 pF, keeps the 100 fC peak near 20 mV
 
-* INPUT CLAMPS
-* Both followers hang on the output, so the amplifier gain makes them sharp and they stay off
-* while the output is in its linear range. The NMOS sources the timing copy's current once the
-* output rails, and the PMOS sinks Isub when it arrives before the input stage carries any current.
+* LOW CLAMP
 XMclo vdd12 out in vss sg13_lv_nmos w=200u l=0.13u ng=40 $ L=0.13u for the most current per gate area, 2.3 mA needs about 0.5 V
-XMchi vss out in vdd12 sg13_lv_pmos w=40u l=0.13u ng=8 $ 0.6 mA at 0.6 V gate drive
+
+* POWER-UP CLAMP
+* Isub can lift the input before the mirror sinks it. XMps senses the input one PMOS threshold
+* above vref and lifts the gate of XMcn, which sinks Isub. It needs neither vdd12 nor the bias,
+* and with the input at vref it is off.
+XMps high vref in in sg13_lv_pmos w=40u l=0.13u ng=8 $ 0.5 uA near 0.4 V above vref
+XRpd high vss vss rppd w=0.5u l=1920u $ 1 MOhm pull-down
+XMcn in high vss vss sg13_lv_nmos w=200u l=0.13u ng=40 $ 0.6 mA with 0.5 V on its gate at ss_cold
 
 .ends tia_timing

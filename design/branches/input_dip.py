@@ -1,0 +1,50 @@
+"""Lowest timing TIA input and energy peak in the whole channel during one large charge."""
+
+import pathlib
+import sys
+
+import numpy
+
+ROOT = pathlib.Path(__file__).resolve().parents[2]
+sys.path.insert(0, str(ROOT))
+from kiesipm import ngspice
+
+INVERTER = """.subckt sg13g2_inv_1 Y A VDD VSS
+XN0 Y A VSS VSS sg13_lv_nmos w=740.00n l=130.00n ng=1
+XP0 Y A VDD VDD sg13_lv_pmos w=1.12u l=130.00n ng=1
+.ends sg13g2_inv_1
+"""
+
+
+def deck(corner, charge):
+    cells = "".join(f".include {path}\n" for path in sorted((ROOT / "cells").glob("*.spice")))
+    return ngspice.header(corner) + f"""
+.param vtrim=1.95 vth_t=0.75 vth_e=0.35
+.include {ROOT}/benches/board.spice
+.include {ROOT}/benches/sensor.spice
+{cells}{INVERTER}
+Xq cathode junction charge q={charge} t0=2u
+.options method=gear reltol=1e-4
+.control
+save xdut.tin xdut.tout xdut.vcn xdut.xmirror.vcne xdut.xmirror.vcnd
+tran 0.1n 2.4u 1.95u
+wrdata dip.txt v(xdut.tin) v(xdut.tout) v(xdut.vcn) v(xdut.xmirror.vcne) v(xdut.xmirror.vcnd)
+.endc
+.end
+"""
+
+
+charge = float(sys.argv[1]) if len(sys.argv) > 1 else 100e-12
+for corner in sys.argv[2:] or ["tt"]:
+    folder = ROOT / "build" / "branches" / f"input_dip_{corner}_{charge * 1e12:g}p"
+    ngspice.run(deck(corner, charge), folder)
+    data = numpy.loadtxt(folder / "dip.txt")
+    time, tin = data[:, 0], data[:, 1]
+    idle = data[0, 1::2]
+    low = numpy.argmin(tin)
+    below = time[tin < 0.6]
+    span = (below[-1] - below[0]) * 1e9 if below.size else 0.0
+    print(f"{corner} {charge * 1e12:g} pC: tin idle {idle[0]:.3f} V, lowest {tin[low]:.3f} V at {(time[low] - 2e-6) * 1e9:.1f} ns,"
+          f" below 0.6 V for {span:.1f} ns, vcn swing {1e3 * (data[:, 5].max() - data[:, 5].min()):.1f} mV,"
+          f" vcne swing {1e3 * (data[:, 7].max() - data[:, 7].min()):.2f} mV, vcnd swing {1e3 * (data[:, 9].max() - data[:, 9].min()):.2f} mV,"
+          f" tout after 300 ns {numpy.interp(2.3e-6, time, data[:, 3]) - idle[1]:+.4f} V")

@@ -1,0 +1,66 @@
+"""Timing SNR at 100 fC on the whole channel against the timing TIA's Cout and CT, as the snr testbench measures it."""
+
+import math
+import pathlib
+import re
+import sys
+from concurrent.futures import ThreadPoolExecutor
+
+ROOT = pathlib.Path(__file__).resolve().parents[2]
+sys.path.insert(0, str(ROOT))
+from kiesipm import ngspice
+
+INVERTER = """.subckt sg13g2_inv_1 Y A VDD VSS
+XN0 Y A VSS VSS sg13_lv_nmos w=740.00n l=130.00n ng=1
+XP0 Y A VDD VDD sg13_lv_pmos w=1.12u l=130.00n ng=1
+.ends sg13g2_inv_1
+"""
+
+
+def side(capacitance):
+    return f"{round(math.sqrt(capacitance / 1.5e-15) * 10) / 10:g}u"
+
+
+def timing_tia(cout, ct):
+    text = (ROOT / "cells" / "tia_timing.spice").read_text()
+    text = re.sub(r"^XCout out vss cap_cmim w=\S+ l=\S+", f"XCout out vss cap_cmim w={side(cout)} l={side(cout)}", text, flags=re.M)
+    return re.sub(r"^XCt out in cap_cmim w=\S+ l=\S+", f"XCt out in cap_cmim w={side(ct)} l={side(ct)}", text, flags=re.M)
+
+
+def run(corner, cout, ct):
+    folder = ROOT / "build" / "branches" / f"snr_{corner}_{cout * 1e12:g}p_{ct * 1e12:g}p"
+    folder.mkdir(parents=True, exist_ok=True)
+    (folder / "tia_timing.spice").write_text(timing_tia(cout, ct))
+    cells = "".join(f".include {path}\n" for path in sorted((ROOT / "cells").glob("*.spice")) if path.name != "tia_timing.spice")
+    deck = ngspice.header(corner) + f"""
+.param vtrim=1.95 vth_t=0.75 vth_e=0.35
+.include {ROOT}/benches/board.spice
+.include {ROOT}/benches/sensor.spice
+{cells}.include {folder}/tia_timing.spice
+{INVERTER}
+Xq cathode junction charge q=100f t0=2u
+.control
+option sparse rshunt=1e12
+alter vcathode ac = 1
+noise v(xdut.tout) vcathode dec 20 10k 1g
+let noise_mv = onoise_total * 1e3
+print noise_mv
+save xdut.tout
+tran 0.2n 2.3u 1.95u
+let base = v(xdut.tout)[0]
+let peak_mv = (vecmax(v(xdut.tout)) - base) * 1e3
+print peak_mv
+.endc
+.end
+"""
+    log = ngspice.run(deck, folder)
+    values = dict(re.findall(r"^(noise_mv|peak_mv) = (\S+)", log, flags=re.M))
+    noise, peak = float(values["noise_mv"]), float(values["peak_mv"])
+    return cout, ct, peak, noise, 20 * math.log10(peak / noise)
+
+
+corner = sys.argv[1] if len(sys.argv) > 1 else "tt"
+points = [tuple(float(value) * 1e-12 for value in pair.split(",")) for pair in sys.argv[2:]]
+with ThreadPoolExecutor(max_workers=int(__import__("os").environ.get("WORKERS", "2"))) as pool:
+    for cout, ct, peak, noise, snr in pool.map(lambda point: run(corner, *point), points):
+        print(f"{corner} Cout {cout * 1e12:4.1f} pF, CT {ct * 1e12:4.2f} pF: peak {peak:6.2f} mV, noise {noise:5.3f} mV, SNR {snr:5.2f} dB")

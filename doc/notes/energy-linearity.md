@@ -2,8 +2,8 @@
 
 ## What failed
 
-The `inl` row holds at tt, ss_hot and ff_cold but not at ss_cold, where the 100 pC peak falls about
-6% short of the line through the small charges.
+The `inl` row held at tt, ss_hot and ff_cold but not at ss_cold, where the 100 pC peak fell about 6%
+short of the line through the small charges.
 
 | corner | INL | full scale | timing TIA baseline |
 |---|---|---|---|
@@ -14,19 +14,43 @@ The `inl` row holds at tt, ss_hot and ff_cold but not at ss_cold, where the 100 
 
 ## Cause
 
-The block testbench with an ideal input stage shows the same compression at ss_cold (5.23 mV/pC at
-10 pC, 5.00 mV/pC at 100 pC), so it comes from these cells. Two effects add up:
-- The idle ratio of the timing copy moves with the corner (0.981 at ss_cold, 1.002 at tt, 1.022 at
-  ss_hot in `design/branches/mirror_dc.py`), because the offset on the diode cascode gate that
-  cancels the DIBL at tt over-corrects where the diode cascode is well saturated. At ss_cold the
-  timing TIA therefore idles near 0.47 V instead of 0.70 V.
-- From that low baseline the output has further to slew before the input clamp conducts, so the
-  timing input collapses at the leading edge of a 100 pC pulse. The timing copy leaves saturation
-  and takes charge from the shared gate line, which the energy copy then misses.
+The timing input collapses at the leading edge of a large pulse (see the note on the timing input
+clamp), and the timing copy leaves saturation. We first blamed the shared bottom gate line, but the
+block testbench at ss_cold points to the cascode gate line:
+- With the servo of the mirror note in place, the block INL at ss_cold was still 1.06%.
+- With the timing copy drain held at 0.70 V by a source, it fell to 0.39%.
+- With the energy cascode on its own low-pass copy of `vcn`, it fell to 0.06%, although the timing
+  input still dropped to 0.05 V at 100 pC.
 
-## Next cut
+The 350 um timing cascode shares `vcn` with the one-unit energy cascode. When its drain and source
+collapse, its gate charge changes by more than the 1.35 pF on `vcn` can absorb. In the channel at tt
+`vcn` swings by 106 mV during a 100 pC pulse, and the energy cascode's source moves with it.
 
-- Give the diode leg a cascode whose drain sits near the copies' drains, or bias `vcn` from the
-  input current, so that the idle ratio no longer depends on an offset tuned at one corner.
-- A fast local clamp on the timing input, independent of the TIA output (see the note on the timing
-  input clamp).
+## Fix
+
+- The energy cascode XMec takes its gate from `vcne`, a 200 kOhm rppd and 5 pF low-pass copy of
+  `vcn` (1 us). In the same 100 pC pulse at tt `vcne` moves by 2.1 mV.
+- The low baseline at ss_cold is gone because of the diode cascode servo in `mirror`.
+
+## Results
+
+`linearity` testbench, schematic, with the input stage and bias cell as they stood at the last run:
+
+| corner | INL | full scale | lowest timing copy headroom at 100 pC |
+|---|---|---|---|
+| tt | 0.207% | 546 mV | 143 mV |
+| ss_cold | 0.216% | 549 mV | 130 mV |
+| ss_hot | 0.221% | 513 mV | 171 mV |
+| ff_cold | 0.247% | 551 mV | 123 mV |
+
+The stretch row (0.5%) also holds at every corner.
+
+## Still open
+
+The full scale at ss_hot is only 2.7% above the 500 mV row (504 mV with the previous input stage).
+There the diode cascode sits in triode, the servo raises `vcnd` to 0.83 V, and at higher currents
+the diode bottoms then see more Vds than the energy bottom. The energy gain over the pulse drops to
+0.0365 (0.0389 at tt) in `design/branches/mirror_dc.py`. Doubling XRshift lowers the copy drains by
+only 11 mV at ss_hot and raised the DC INL of the energy copy to 0.47% (tt) and 0.51% (ff_cold), so
+it was not kept. A 3% larger RE would restore the margin, but it moves the energy gain that the
+model row checks.
