@@ -82,15 +82,15 @@ XCvcne vcne vss cap_cmim w=58u l=58u $ 5 pF
 * holds its source at the copies' level over corners. A slow amplifier sets vcnd so that the diode
 * bottom sees the timing bottom's Vds, integrating on XCvcnd. Its unity gain near 60 kHz keeps a
 * 100 pC pulse from moving vcnd by more than about half a millivolt.
-XMsa pa nt sa sa sg13_hv_pmos w=10u l=2u ng=2 $ gm/ID 7.5 at 5 uA, HV for the 0.9 V source lift
-XMsb vcnd nd sb sb sg13_hv_pmos w=10u l=2u ng=2 $ matches XMsa
+XMsa pa nt sa sa sg13_hv_pmos w=20u l=4u ng=4 $ 80 um2 for offset, HV for the 0.9 V source lift
+XMsb vcnd nd sb sb sg13_hv_pmos w=20u l=4u ng=4 $ matches XMsa
 XRsa ibhv sa vss rppd w=0.5u l=193u $ 0.5% above XRsb, nulls the 3 mV systematic offset of the load
 XRsb ibhv sb vss rppd w=0.5u l=192u $ 100 kOhm degeneration, lowers gm to 8 uS
 XRpa pa na vss rppd w=0.5u l=77u $ 40 kOhm, brings the XMsa drain near the output level
 XMka na vcn ka vss sg13_lv_nmos w=4u l=0.5u $ load cascodes hold both load Vds equal
 XMkb vcnd vcn kb vss sg13_lv_nmos w=4u l=0.5u
-XMla ka na vss vss sg13_lv_nmos w=2u l=2u $ 5 uA near gm/ID 10
-XMlb kb na vss vss sg13_lv_nmos w=2u l=2u
+XMla ka na vss vss sg13_lv_nmos w=8u l=8u ng=2 $ 64 um2, since the degeneration multiplies load mismatch into input offset
+XMlb kb na vss vss sg13_lv_nmos w=8u l=8u ng=2
 XCvcnd vcnd vss cap_cmim w=115u l=115u $ 20 pF integrator
 
 * SERVO START-UP
