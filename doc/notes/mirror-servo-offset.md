@@ -24,7 +24,8 @@ the servo holds nd within 0.8 mV of nt, the baseline is 510 mV and the 50 fC ste
 all ten pulses fire. The nominal operating point at tt is unchanged (baseline 700 mV, nd - nt =
 -0.45 mV).
 
-The remaining 190 mV of baseline offset in that sample comes from the bottom units and from Isub
-against IB. That is more than the 36 mV sigma of the plan, and it uses up much of the timing
-comparator's input range (465 mV to 920 mV), so the next version should look at the mismatch of
-the bottom units first.
+The remaining 190 mV of baseline offset in that sample is mostly the copy itself. With equal
+bottom Vds the diode leg carries 587 uA and the timing copy 576 uA, while Isub and IB differ by
+only 0.8 uA, and the timing TIA's input sits 18 mV above `vref_t`. That is more than the 36 mV
+sigma of the plan and uses much of the timing comparator's input range (465 mV to 920 mV). We
+have not yet split the 11 uA among the bottom units and the cascodes.
