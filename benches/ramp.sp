@@ -8,8 +8,10 @@ ramp: no charge, the trim swept 100 mV into each end of its range and back at 1 
 Xprobe cathode junction charge q=50f t0=1u
 
 .control
-* KLU returns wrong noise, so the sparse solver is used throughout.
-option sparse
+* KLU returns wrong noise, so the sparse solver is used throughout. The 1 TOhm shunts let the
+* operating point at the top trim end converge, where ngspice otherwise falls back to a transient
+* start that leaves the mirror servo unsettled and the comparator high at the first sample.
+option sparse rshunt=1e12
 alter @vcathode[acmag] = 1
 set fires = 0
 set edges = 0
