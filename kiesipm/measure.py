@@ -15,6 +15,16 @@ def _same_length(*arrays):
         raise ValueError("arrays of unequal length")
 
 
+def _arrays(*values, least=0):
+    """The values as float arrays of one length, at least `least` long and finite."""
+    arrays = [numpy.asarray(value, dtype=float) for value in values]
+    _same_length(*arrays)
+    if len(arrays[0]) < least:
+        raise ValueError(f"need at least {least} points")
+    _finite(*arrays)
+    return arrays
+
+
 def _increasing(axis):
     if len(axis) > 1 and not numpy.all(numpy.diff(axis) > 0):
         raise ValueError("the x axis does not increase")
@@ -53,12 +63,7 @@ def read_columns(path, count):
 
 def inl_percent(charges, peaks):
     """Largest residual from a least-squares line, in percent of the peak at the largest charge."""
-    charges = numpy.asarray(charges, dtype=float)
-    peaks = numpy.asarray(peaks, dtype=float)
-    _same_length(charges, peaks)
-    if len(charges) < 3:
-        raise ValueError("need at least three points")
-    _finite(charges, peaks)
+    charges, peaks = _arrays(charges, peaks, least=3)
 
     full_scale = peaks[numpy.argmax(charges)]
     if full_scale <= 0:
@@ -71,11 +76,7 @@ def inl_percent(charges, peaks):
 
 def zin_max(freq, real, imag, low, high):
     """Largest |Z| over the band [low, high]; the band edges are interpolated when not on the grid."""
-    freq = numpy.asarray(freq, dtype=float)
-    real = numpy.asarray(real, dtype=float)
-    imag = numpy.asarray(imag, dtype=float)
-    _same_length(freq, real, imag)
-    _finite(freq, real, imag)
+    freq, real, imag = _arrays(freq, real, imag)
     _increasing(freq)
     if not low < high:
         raise ValueError("empty band")
@@ -90,12 +91,7 @@ def zin_max(freq, real, imag, low, high):
 
 def pulses(time, signal, threshold):
     """(rise, fall) times where the signal goes above the threshold and back, linearly interpolated."""
-    time = numpy.asarray(time, dtype=float)
-    signal = numpy.asarray(signal, dtype=float)
-    _same_length(time, signal)
-    if len(time) < 2:
-        raise ValueError("record too short")
-    _finite(time, signal)
+    time, signal = _arrays(time, signal, least=2)
     _increasing(time)
     if signal[0] > threshold:
         raise ValueError("record starts above the threshold")

@@ -50,3 +50,12 @@ def run(deck, folder, name="run", timeout=600):
     if done.returncode != 0 or bad:
         raise RuntimeError(f"ngspice failed in {folder}: {bad[:3] or done.returncode}")
     return log
+
+
+def channel_netlist(skip=()):
+    """Bench board, sensor, every cell and the kit's standard cells, as .include lines for a whole-channel deck."""
+    root = pathlib.Path(__file__).resolve().parents[1]
+    stdcells = KIT.parents[1] / "libs.ref" / "sg13g2_stdcell" / "spice" / "sg13g2_stdcell.spice"
+    paths = [root / "benches" / "board.spice", root / "benches" / "sensor.spice"]
+    paths += [path for path in sorted((root / "cells").glob("*.spice")) if path.stem not in skip]
+    return "".join(f".include {path}\n" for path in paths + [stdcells])

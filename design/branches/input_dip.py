@@ -9,21 +9,11 @@ ROOT = pathlib.Path(__file__).resolve().parents[2]
 sys.path.insert(0, str(ROOT))
 from kiesipm import ngspice
 
-INVERTER = """.subckt sg13g2_inv_1 Y A VDD VSS
-XN0 Y A VSS VSS sg13_lv_nmos w=740.00n l=130.00n ng=1
-XP0 Y A VDD VDD sg13_lv_pmos w=1.12u l=130.00n ng=1
-.ends sg13g2_inv_1
-"""
-
 
 def deck(corner, charge):
-    cells = "".join(f".include {path}\n" for path in sorted((ROOT / "cells").glob("*.spice")))
     return ngspice.header(corner) + f"""
 .param vtrim=1.95 vth_t=0.75 vth_e=0.35
-.include {ROOT}/benches/board.spice
-.include {ROOT}/benches/sensor.spice
-{cells}{INVERTER}
-Xq cathode junction charge q={charge} t0=2u
+{ngspice.channel_netlist()}Xq cathode junction charge q={charge} t0=2u
 .options method=gear reltol=1e-4
 .control
 save xdut.tin xdut.tout xdut.vcn xdut.xmirror.vcne xdut.xmirror.vcnd

@@ -10,12 +10,6 @@ ROOT = pathlib.Path(__file__).resolve().parents[2]
 sys.path.insert(0, str(ROOT))
 from kiesipm import ngspice
 
-INVERTER = """.subckt sg13g2_inv_1 Y A VDD VSS
-XN0 Y A VSS VSS sg13_lv_nmos w=740.00n l=130.00n ng=1
-XP0 Y A VDD VDD sg13_lv_pmos w=1.12u l=130.00n ng=1
-.ends sg13g2_inv_1
-"""
-
 
 def side(capacitance):
     return f"{round(math.sqrt(capacitance / 1.5e-15) * 10) / 10:g}u"
@@ -31,13 +25,9 @@ def run(corner, cout, ct):
     folder = ROOT / "build" / "branches" / f"snr_{corner}_{cout * 1e12:g}p_{ct * 1e12:g}p"
     folder.mkdir(parents=True, exist_ok=True)
     (folder / "tia_timing.spice").write_text(timing_tia(cout, ct))
-    cells = "".join(f".include {path}\n" for path in sorted((ROOT / "cells").glob("*.spice")) if path.name != "tia_timing.spice")
     deck = ngspice.header(corner) + f"""
 .param vtrim=1.95 vth_t=0.75 vth_e=0.35
-.include {ROOT}/benches/board.spice
-.include {ROOT}/benches/sensor.spice
-{cells}.include {folder}/tia_timing.spice
-{INVERTER}
+{ngspice.channel_netlist(skip=("tia_timing",))}.include {folder}/tia_timing.spice
 Xq cathode junction charge q=100f t0=2u
 .control
 option sparse rshunt=1e12
