@@ -54,16 +54,17 @@ foreach inner 1.80 2.10
   set end_baseline = "$&end_baseline_mv"
   set end_threshold = "$&end_threshold_mv"
   alter vth_t_src dc = $&level
-  alter @vtrim_src[pwl] = [ 0 $inner 3e-6 $inner 103e-6 $outer 203e-6 $inner ]
+  alter @vtrim_src[pwl] = [ 0 $inner 30e-6 $inner 130e-6 $outer 230e-6 $inner ]
 
   * RAMP
-  * The probe pulse at 1 us falls before the record starts at 2.5 us.
-  tran 20n 203u 2.5u 20n
+  * The record starts at 25 us, after the probe pulse at 1 us. The trim holds until 30 us, so a
+  * start that ngspice had to take from its transient fallback has settled the mirror servo first.
+  tran 20n 230u 25u 20n
   let n = length(time)
   let half = v(vdd12)[0] / 2
   let high = v(out_t) gt half
   let rises = (high[1,n-1] - high[0,n-2]) gt 0.5
-  let count = floor(mean(rises) * length(rises) + 0.5) + high[0] + 100 * (time[n-1] lt 202e-6)
+  let count = floor(mean(rises) * length(rises) + 0.5) + high[0] + 100 * (time[n-1] lt 229e-6)
   set end_fires = "$&count"
   let edges = $edges + count
   set edges = "$&edges"

@@ -1,5 +1,8 @@
 #!/usr/bin/env python3
-"""Plot the channel bench's waveforms: TIA outputs and comparator pulses."""
+"""Plot the channel bench's waveforms: TIA outputs and comparator pulses.
+
+Also the generator of doc/channel.png, from the channel bench at tt.
+"""
 
 import pathlib
 import sys

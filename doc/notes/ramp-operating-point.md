@@ -19,3 +19,11 @@ within 12 mV of its baseline.
 The ramp deck adds 1 TOhm shunts (`rshunt=1e12`), as the noise benches already do. The operating
 point then converges by gmin stepping, the top end shows no comparator fire at tt, and the margin
 to the threshold is 4.4 mV. The shunts carry 2 pA at 2 V, far below any current in the channel.
+
+## Second attempt
+
+The next whole run still showed the fallback once, at the top end of mismatch sample 5 at tt,
+with the same single fire at the first sample. The shunts help the operating point but do not
+guarantee it, so the ramp now holds the trim for 30 us and starts its record at 25 us. The servo
+settles in about 10 us from such a start, and the count still includes a comparator that is high
+at the first recorded sample.
