@@ -2,10 +2,10 @@
 
 * HV REFERENCE
 * Stacked diodes give the sinks a cascode, because the vbp sink sits 1.8 V above the reference.
-XMref_hv_cas ibias_hv ibias_hv ref_hv vss sg13_hv_nmos w=20u l=1u ng=2
+XMref_hv_cas ibias_hv ibias_hv ref_hv vss sg13_hv_nmos w=20u l=1u ng=2 ; same as XMref_hv, the top of the stack is the sink cascode gate
 XMref_hv ref_hv ref_hv vss vss sg13_hv_nmos w=20u l=1u ng=2 ; 20 uA at 1 uA/um
 XMsnk_bp bp_sink ref_hv vss vss sg13_hv_nmos w=24u l=1u ng=2 ; 24 uA for vbp
-XMsnk_bp_cas vbp ibias_hv bp_sink vss sg13_hv_nmos w=24u l=1u ng=2
+XMsnk_bp_cas vbp ibias_hv bp_sink vss sg13_hv_nmos w=24u l=1u ng=2 ; same size as its sink, so the sink sees the reference Vds
 XMsnk_bpc bpc_sink ref_hv vss vss sg13_hv_nmos w=6u l=1u ng=1 ; 6 uA for vbpc
 XMsnk_bpc_cas vbpc ibias_hv bpc_sink vss sg13_hv_nmos w=6u l=1u ng=1
 
@@ -13,14 +13,14 @@ XMsnk_bpc_cas vbpc ibias_hv bpc_sink vss sg13_hv_nmos w=6u l=1u ng=1
 * Wide-swing diode: vbp is taken from the cascode drain, so the unit replicas carry the rgc sources' Vds.
 XMbp_src bp_mid vbp bp_deg vdd33 sg13_hv_pmos w=80u l=1u ng=8 ; one rgc unit, 24 uA
 XRbp_deg vdd33 bp_deg vss rppd w=1u l=16u ; 4.2 kOhm, as the unit in rgc
-XMbp_cas vbp vbpc bp_mid vdd33 sg13_hv_pmos w=80u l=0.6u ng=8
+XMbp_cas vbp vbpc bp_mid vdd33 sg13_hv_pmos w=80u l=0.6u ng=8 ; one rgc cascode unit, 0.3 uA/um
 XRbpc vdd33 bpc_mid vss rppd w=0.5u l=89.5u ; 46.5 kOhm, 0.28 V across the unit sources and their resistors
 XMbpc_diode vbpc vbpc bpc_mid vdd33 sg13_hv_pmos w=20u l=0.6u ng=2 ; cascode density, 0.3 uA/um
 
 * MIRROR HV BIAS
 XMmhv_src mhv_mid vbp mhv_deg vdd33 sg13_hv_pmos w=33.3u l=1u ng=3 ; 10 uA
 XRmhv_deg vdd33 mhv_deg vss rppd w=0.5u l=19.2u ; 10 kOhm
-XMmhv_cas ib_mirhv vbpc mhv_mid vdd33 sg13_hv_pmos w=33.3u l=0.6u ng=3
+XMmhv_cas ib_mirhv vbpc mhv_mid vdd33 sg13_hv_pmos w=33.3u l=0.6u ng=3 ; rgc cascode density
 
 * VAC FOLLOWER
 * A PMOS follower, because vac must sink the energy node's DC current through Rdc.
@@ -33,19 +33,19 @@ XMvac_pull_src vpull_mid vbp vpull_deg vdd33 sg13_hv_pmos w=50u l=1u ng=5 ; 15 u
 XRvac_pull_deg vdd33 vpull_deg vss rppd w=0.5u l=12.8u ; 6.7 kOhm
 XMvac_pull_cas vac vbpc vpull_mid vdd33 sg13_hv_pmos w=50u l=0.6u ng=5
 XMvac_follow vss vac_gate vac vac sg13_hv_pmos w=25u l=1u ng=5 ; replica density
-XCvac vac vss cap_cmim w=40u l=40u
-XCvac_gate vac_gate vss cap_cmim w=20u l=20u
+XCvac vac vss cap_cmim w=40u l=40u ; 2.4 pF on vac
+XCvac_gate vac_gate vss cap_cmim w=20u l=20u ; 0.6 pF, filters the replica gate
 
 * LV CURRENTS
 * Every device of the chain is degenerated, because the noise of the ib_mir copy reaches the timing
 * output through the mirror's cascode line down to low frequencies.
 XMref_lv ibias_lv ibias_lv ref_lv_deg vss sg13_lv_nmos w=8u l=4u ng=2 ; long for gds
 XRref_lv ref_lv_deg vss vss rppd w=0.5u l=19.2u ; 10 kOhm, 0.1 V
-XMsnk_lv vbp_lv ibias_lv snk_lv_deg vss sg13_lv_nmos w=8u l=4u ng=2
+XMsnk_lv vbp_lv ibias_lv snk_lv_deg vss sg13_lv_nmos w=8u l=4u ng=2 ; 10 uA, 1:1 with XMref_lv
 XRsnk_lv snk_lv_deg vss vss rppd w=0.5u l=19.2u
 XMdiode_lv vbp_lv vbp_lv diode_lv_deg vdd12 sg13_lv_pmos w=20u l=2u ng=2 ; gm/ID 13, vdsat 0.15 V
 XRdiode_lv vdd12 diode_lv_deg vss rppd w=0.5u l=14.4u ; 7.5 kOhm, 75 mV keeps the copies within vdd12 - 0.25 V
-XMib_mir ib_mir vbp_lv ib_mir_deg vdd12 sg13_lv_pmos w=20u l=2u ng=2
+XMib_mir ib_mir vbp_lv ib_mir_deg vdd12 sg13_lv_pmos w=20u l=2u ng=2 ; 10 uA, 1:1 with XMdiode_lv, as each copy below
 XRib_mir vdd12 ib_mir_deg vss rppd w=0.5u l=14.4u
 XMib_tt ib_tt vbp_lv ib_tt_deg vdd12 sg13_lv_pmos w=20u l=2u ng=2
 XRib_tt vdd12 ib_tt_deg vss rppd w=0.5u l=14.4u

@@ -17,7 +17,7 @@ XMx2 d2 d1 vss vss sg13_lv_nmos w=2u l=2u ng=1 ; matched to XMx1
 
 * HYSTERESIS
 * The output steers the small current to the side that holds the present decision.
-XMh1 d1 o3 hyst vdd12 sg13_lv_pmos w=1u l=0.13u ng=1
+XMh1 d1 o3 hyst vdd12 sg13_lv_pmos w=1u l=0.13u ng=1 ; minimum switch, the current is set by XMhyst
 XMh2 d2 o4 hyst vdd12 sg13_lv_pmos w=1u l=0.13u ng=1
 
 * GAIN STAGE
@@ -29,7 +29,7 @@ XMp8 o2 n7 vdd12 vdd12 sg13_lv_pmos w=8u l=1u ng=2 ; matched to XMp7
 * BUFFER
 XMbp1 o3 o2 vdd12 vdd12 sg13_lv_pmos w=0.5u l=0.13u ng=1 ; trip set near n7, so both mirrors see equal Vds at the decision
 XMbn1 o3 o2 vss vss sg13_lv_nmos w=1.5u l=0.13u ng=1
-XMbp2 o4 o3 vdd12 vdd12 sg13_lv_pmos w=1u l=0.13u ng=1
+XMbp2 o4 o3 vdd12 vdd12 sg13_lv_pmos w=1u l=0.13u ng=1 ; plain inverters from here restore the edges
 XMbn2 o4 o3 vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1
 XMbp3 out o4 vdd12 vdd12 sg13_lv_pmos w=2u l=0.13u ng=1 ; drives the TDC's inv_1
 XMbn3 out o4 vss vss sg13_lv_nmos w=1u l=0.13u ng=1

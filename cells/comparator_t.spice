@@ -14,7 +14,7 @@ XR2 vdd12 d2 vss rppd w=2u l=28u ; matched to XR1
 
 * HYSTERESIS
 * The output steers the small current to the side that holds the present decision.
-XMh1 d1 o3 hyst vss sg13_lv_nmos w=1u l=0.13u ng=1
+XMh1 d1 o3 hyst vss sg13_lv_nmos w=1u l=0.13u ng=1 ; minimum switch, the current is set by XMhyst
 XMh2 d2 o4 hyst vss sg13_lv_nmos w=1u l=0.13u ng=1
 
 * GAIN STAGE
@@ -26,7 +26,7 @@ XMp6 o2 n5 vdd12 vdd12 sg13_lv_pmos w=16u l=1u ng=2 ; matched to XMp5
 * BUFFER
 XMbp1 o3 o2 vdd12 vdd12 sg13_lv_pmos w=3u l=0.13u ng=1 ; trip set near n5, so both mirror devices see equal Vds at the decision
 XMbn1 o3 o2 vss vss sg13_lv_nmos w=0.6u l=0.13u ng=1
-XMbp2 o4 o3 vdd12 vdd12 sg13_lv_pmos w=1u l=0.13u ng=1
+XMbp2 o4 o3 vdd12 vdd12 sg13_lv_pmos w=1u l=0.13u ng=1 ; plain inverters from here restore the edges
 XMbn2 o4 o3 vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1
 XMbp3 out o4 vdd12 vdd12 sg13_lv_pmos w=2u l=0.13u ng=1 ; drives the TDC's inv_1
 XMbn3 out o4 vss vss sg13_lv_nmos w=1u l=0.13u ng=1

@@ -29,7 +29,7 @@ XMd24 nd min vss vss sg13_lv_nmos w=14u l=0.5u ng=4
 XMd25 nd min vss vss sg13_lv_nmos w=14u l=0.5u ng=4
 
 * TIMING COPY BOTTOM
-XMt1 nt min vss vss sg13_lv_nmos w=14u l=0.5u ng=4
+XMt1 nt min vss vss sg13_lv_nmos w=14u l=0.5u ng=4 $ the diode leg's unit, 25 for kT = 1
 XMt2 nt min vss vss sg13_lv_nmos w=14u l=0.5u ng=4
 XMt3 nt min vss vss sg13_lv_nmos w=14u l=0.5u ng=4
 XMt4 nt min vss vss sg13_lv_nmos w=14u l=0.5u ng=4
@@ -88,7 +88,7 @@ XRsa ibhv sa vss rppd w=0.5u l=193u $ 0.5% above XRsb, nulls the 3 mV systematic
 XRsb ibhv sb vss rppd w=0.5u l=192u $ 100 kOhm degeneration, lowers gm to 8 uS
 XRpa pa na vss rppd w=0.5u l=77u $ 40 kOhm, brings the XMsa drain near the output level
 XMka na vcn ka vss sg13_lv_nmos w=4u l=0.5u $ load cascodes hold both load Vds equal
-XMkb vcnd vcn kb vss sg13_lv_nmos w=4u l=0.5u
+XMkb vcnd vcn kb vss sg13_lv_nmos w=4u l=0.5u $ matches XMka
 XMla ka na vss vss sg13_lv_nmos w=8u l=8u ng=2 $ 64 um2, since the degeneration multiplies load mismatch into input offset
 XMlb kb na vss vss sg13_lv_nmos w=8u l=8u ng=2
 XCvcnd vcnd vss cap_cmim w=115u l=115u $ 20 pF integrator
