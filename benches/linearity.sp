@@ -9,8 +9,7 @@ Xq cathode junction charge q={charge_pc*1e-12} t0=2u
 
 .control
 save xdut.eout
-save @n.xdut.xmirror.xmtc.nsg13_lv_nmos[vds] @n.xdut.xmirror.xmtc.nsg13_lv_nmos[vdss]
-save @n.xdut.xmirror.xmt1.nsg13_lv_nmos[vds] @n.xdut.xmirror.xmt1.nsg13_lv_nmos[vdss]
+save xdut.tcopy xdut.xmirror.nt
 
 * ONE CHARGE A RUN
 * The run starts at 1.95 us, so its first point is the baseline just before the pulse.
@@ -24,14 +23,12 @@ foreach charge 1 2 5 10 20 50 100
 end
 
 * TIMING COPY HEADROOM AT 100 PC
-* Worst instant over the pulse, for the cascode and for one bottom unit.
-let cascode = @n.xdut.xmirror.xmtc.nsg13_lv_nmos[vds] - @n.xdut.xmirror.xmtc.nsg13_lv_nmos[vdss]
-let bottom = @n.xdut.xmirror.xmt1.nsg13_lv_nmos[vds] - @n.xdut.xmirror.xmt1.nsg13_lv_nmos[vdss]
-let cascode_mv = vecmin(cascode) * 1e3
-let bottom_mv = vecmin(bottom) * 1e3
-echo cascode_headroom_mv = $&cascode_mv
-echo bottom_headroom_mv = $&bottom_mv
-let timing_copy_headroom_mv = min(cascode_mv, bottom_mv)
-print timing_copy_headroom_mv
+* Lowest Vds over the pulse, for the cascode and for the bottom units. The extracted mirror has its
+* devices renumbered finger by finger, so node voltages serve here in place of device Vdsat.
+let cascode = v(xdut.tcopy) - v(xdut.xmirror.nt)
+let bottom = v(xdut.xmirror.nt)
+let cascode_vds_mv = vecmin(cascode) * 1e3
+let bottom_vds_mv = vecmin(bottom) * 1e3
+print cascode_vds_mv bottom_vds_mv
 .endc
 .end

@@ -19,6 +19,7 @@ set margin = 1e3
 set noise = 0
 set threshold = 0
 set baseline = 0
+set residual = 0
 
 * ENDS
 * Each end starts 100 mV inside the range (1.70 V to 2.20 V), reaches the end after 100 us and returns.
@@ -69,12 +70,16 @@ foreach inner 1.80 2.10
   let edges = $edges + count
   set edges = "$&edges"
   let end_margin_mv = $end_threshold - vecmax(v(xdut.tout)) * 1e3
+  let end_residual_mv = vecmax(v(xdut.tout)) * 1e3 - $end_baseline
+  if end_residual_mv > $residual
+    set residual = "$&end_residual_mv"
+  end
   if end_margin_mv < 5 * $end_noise
     let count = $end_fires + 1
     set end_fires = "$&count"
   end
   echo "trim end from $inner V to $outer V: fires $end_fires, noise $end_noise mV, threshold $end_threshold mV, baseline $end_baseline mV"
-  print end_margin_mv
+  print end_margin_mv end_residual_mv
 
   let total = $fires + $end_fires
   set fires = "$&total"
@@ -95,6 +100,7 @@ let ramp_margin_mv = $margin
 let noise_mv = $noise
 let threshold_mv = $threshold
 let baseline_mv = $baseline
-print false_fires edge_fires noise_fires ramp_margin_mv noise_mv threshold_mv baseline_mv
+let residual_mv = $residual
+print false_fires edge_fires noise_fires ramp_margin_mv noise_mv threshold_mv baseline_mv residual_mv
 .endc
 .end

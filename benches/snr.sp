@@ -9,9 +9,11 @@ Xq cathode junction charge q=100f t0=2u
 
 .control
 * NOISE
-* Noise does not run under KLU, so the sparse solver is chosen here, and its operating point
-* needs the 1 TOhm shunts to converge.
-option sparse rshunt=1e12
+* Noise does not run under KLU, so the sparse solver is chosen here. Its operating point starts from
+* the one that KLU finds first, because at ss_cold the sparse solver alone falls back to a
+* transient start that leaves the restorer unsettled.
+op
+option sparse
 alter vcathode ac = 1
 noise v(xdut.tout) vcathode dec 20 10k 1g
 let noise_mv = onoise_total * 1e3

@@ -5,7 +5,7 @@ startup: power-up from zero supplies, settling of the input node and the timing 
 .include cells/channel.spice
 
 .control
-save in xdut.tin v.xdut.vprobe_aux#branch
+save in xdut.tin xdut.drain v.xdut.vprobe_aux#branch
 let supply33 = @vsup33[dc]
 let supply12 = @vsup12[dc]
 let target = @vtrim_src[dc]
@@ -13,6 +13,7 @@ let stop = 25e-6
 let count = 0
 set settle_worst = 0
 set tin_worst = 0
+set drain_worst = 0
 
 * The judgement uses vtrim and a fixed half of the aux bias, never the end of the run.
 let aux_half = 1.35e-3
@@ -42,12 +43,16 @@ foreach rise 1 10
   end
   let settle_case = settle * 1e6
   let tin_case = vecmax(v(xdut.tin))
-  echo vdd33 rise $rise us: settle $&settle_case us, timing input peak $&tin_case V
+  let drain_case = vecmax(v(xdut.drain))
+  echo vdd33 rise $rise us: settle $&settle_case us, timing input peak $&tin_case V, mirror input peak $&drain_case V
   if settle_case > $settle_worst
     set settle_worst = $&settle_case
   end
   if tin_case > $tin_worst
     set tin_worst = $&tin_case
+  end
+  if drain_case > $drain_worst
+    set drain_worst = $&drain_case
   end
   let const.count = const.count + 1
 end
@@ -58,7 +63,9 @@ else
   let settle_us = $settle_worst
 end
 let timing_input_max_v = $tin_worst
+let drain_max_v = $drain_worst
 print settle_us
 print timing_input_max_v
+print drain_max_v
 .endc
 .end

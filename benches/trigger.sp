@@ -18,6 +18,13 @@ Xq8 cathode junction charge q=100f t0=11u
 Xq9 cathode junction charge q=100f t0=12u
 
 .control
+* RESTORER CORRECTION
+* The net current that the restorer and the pedestal's DC compensation put into the timing input,
+* which is the baseline offset that they take out.
+op
+let restorer_ua = (@n.xdut.xrestorer.xmfix.nsg13_lv_pmos[ids] - @n.xdut.xrestorer.xmo.nsg13_lv_nmos[ids]) * 1e6
+print restorer_ua
+
 save v(xdut.tout) v(out_t) v(vdd12)
 
 * THRESHOLD
@@ -32,7 +39,8 @@ let baseline_mv = baseline * 1e3
 let threshold_mv = threshold * 1e3
 let step_mv = threshold_mv - baseline_mv
 let drift_mv = drift * 1e3
-print baseline_mv threshold_mv step_mv drift_mv
+let baseline_offset_mv = abs(baseline - 0.70) * 1e3
+print baseline_mv threshold_mv step_mv drift_mv baseline_offset_mv
 alter vth_t_src dc = $&threshold
 
 * PULSES

@@ -1,4 +1,4 @@
-.subckt bias ibias_hv ibias_lv vbp vbpc vac ib_mir ib_mirhv ib_tt ib_te ib_ct ib_ce vdd33 vdd12 vss
+.subckt bias ibias_hv ibias_lv vbp vbpc vac ib_mir ib_mirhv ib_tt ib_te ib_ct ib_ce ib_rs ib_pd vdd33 vdd12 vss
 
 * HV REFERENCE
 * Stacked diodes give the sinks a cascode, because the vbp sink sits 1.8 V above the reference.
@@ -55,5 +55,9 @@ XMib_ct ib_ct vbp_lv ib_ct_deg vdd12 sg13_lv_pmos w=20u l=2u ng=2
 XRib_ct vdd12 ib_ct_deg vss rppd w=0.5u l=14.4u
 XMib_ce ib_ce vbp_lv ib_ce_deg vdd12 sg13_lv_pmos w=20u l=2u ng=2
 XRib_ce vdd12 ib_ce_deg vss rppd w=0.5u l=14.4u
+XMib_rs ib_rs vbp_lv ib_rs_deg vdd12 sg13_lv_pmos w=20u l=2u ng=2
+XRib_rs vdd12 ib_rs_deg vss rppd w=0.5u l=14.4u
+XMib_pd ib_pd vbp_lv ib_pd_deg vdd12 sg13_lv_pmos w=20u l=2u ng=2
+XRib_pd vdd12 ib_pd_deg vss rppd w=0.5u l=14.4u
 
 .ends bias

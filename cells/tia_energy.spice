@@ -21,8 +21,8 @@ XRz n1 nz vss rppd w=1u l=4u $ nulling resistor near 1/gm of the output device
 XCc nz out cap_cmim w=26u l=26u $ 1 pF, crossover near 60 MHz with the 0.8 feedback factor
 
 * FEEDBACK
-XRe out in vss rppd w=1u l=67u $ 17.4 kOhm, makes up the 2% that the mirror and the AC coupling lose
-XCe1 out in cap_cmim w=31u l=31u $ two halves of CE = 2.9 pF
-XCe2 out in cap_cmim w=31u l=31u
+XRe out in vss rppd w=1u l=71u $ 18.4 kOhm, 545 mV at 100 pC at ss_hot, 9% above the full-scale row and 0.86 V at the output
+XCe1 out in cap_cmim w=30.1u l=30.1u $ two halves of CE = 2.75 pF, tau_E stays 49 ns
+XCe2 out in cap_cmim w=30.1u l=30.1u
 
 .ends tia_energy

@@ -4,7 +4,9 @@ Design review of the channel plan
 The plan was read by reviewers who had no part in it, with only the specification and the plan in
 hand. They worked concrete cases by hand arithmetic and reported faults they could show. Each row
 below gives the failing case, its severity, what the plan now does about it, and the bench that
-covers it. A second reading added case 9, which was also found by arithmetic only.
+covers it. A second reading added case 9, which was also found by arithmetic only. The first cut
+on transistors was then reviewed from its netlists and runs, with one more reading of the revised
+plan, which gave cases 10 to 18.
 
 .. list-table::
    :header-rows: 1
@@ -78,6 +80,73 @@ covers it. A second reading added case 9, which was also found by arithmetic onl
        a 100 us ramp. A noiseless transient reports none.
      - fails ``ramp`` on a noisy circuit
      - ``ramp`` also counts a false fire wherever the threshold minus the peak timing output is
-       under five times the rms output noise from ``.noise``. Cancelling the pedestal ahead of
-       ``comparator_t`` is still open.
-     - ``ramp`` and ``ramp_mismatch``
+       under five times the rms output noise from ``.noise``. The ``pedestal`` block cancels the
+       ramp current at the timing TIA input by feed-forward from a replica capacitor, and the
+       ``restorer`` takes out what is left.
+     - ``ramp`` and ``ramp_mismatch``; ``ramp`` prints the residual (``pedestal_residual`` row)
+   * - 10
+     - Timing baseline over the eight mismatch samples of ``trigger_mismatch`` at tt: 510 mV to
+       874 mV, from the copy-to-Isub mismatch at 20 mV/uA, against a comparator input range of
+       about 465 mV to 920 mV.
+     - yield, no locked row
+     - ``restorer``: a slow loop that senses the timing TIA output against ``vref_t`` and sinks or
+       sources up to about 40 uA at the TIA input.
+     - ``baseline_mismatch`` row on ``trigger`` over 8 samples; ``design/restorer/offset.py`` over
+       30 seeds
+   * - 11
+     - Sensor dark current at tt moves the timing baseline by 18 mV/uA, so 1 uA holds the timing
+       comparator high with the threshold set at zero dark current.
+     - product failure, no row
+     - The ``restorer`` absorbs 0 to 5 uA.
+     - ``dark_current`` and ``dark_baseline`` rows
+   * - 12
+     - ``startup`` at ss_cold with 1 us supply ramps: the mirror input, the gate of 51 LV units,
+       reaches 2.59 V (2.08 V at ff_cold) while the diode cascode's gate is still low.
+     - LV overstress at every power-up
+     - A diode-connected LV device from the mirror input to the diode cascode's gate lets IB charge
+       it, so the cascode turns on within a fraction of a microsecond.
+     - ``powerup_drain`` and ``powerup_timing_input`` rows on ``startup``
+   * - 13
+     - Trim reversal at the top end at ss_hot. The conveyor's input noise reaches the timing input
+       as e_n w Cd whatever the mirror ratio, so its output mirror must be filtered below about
+       0.7 MHz, and with only the board's 1 us trim filter the reversal leaves 1.8 mV to 2.0 mV
+       against a 1.4 mV budget.
+     - fails ``ramp`` after the fix of 9
+     - An on-chip 30 us low-pass on ``vtrim`` ahead of the aux amplifier and the replica capacitor,
+       with a large-signal bypass and a power-up bypass, so ``startup`` still settles in time.
+     - ``ramp`` (``residual_mv``), ``startup``
+   * - 14
+     - ``events`` at tt with a linear restorer at 2 kHz. Each 100 pC event rails the timing output
+       for about 0.15 V us, so the baseline falls about 1.9 mV an event, the whole 50 fC step by the
+       end of the train.
+     - fails ``events_tt``
+     - The restorer's error input saturates at about 8 mV, through a folded preamplifier ahead of
+       its integrator.
+     - ``events_tt``; ``events`` prints the baseline before its last dark pulse (``baseline_sag``
+       row)
+   * - 15
+     - The planted layout fault as first planned, the energy copy with the wrong finger count,
+       passes LVS, because the kit's setup merges parallel fingers and compares total width.
+     - the layout fault would not be caught
+     - The energy copy is drawn as two units (28 um in place of 14 um).
+     - the ``energy_copy_two_units`` fault of ``kiesipm_core`` (fails ``lvs``)
+   * - 16
+     - ``ramp`` or ``trigger`` after an operating point taken from ngspice's transient fallback: a
+       restorer with an 80 us time constant keeps most of a 190 mV offset through the bench's 30 us
+       hold.
+     - flaky fails of locked rows
+     - A fast-settle start: a power-on signal from vdd12 raises the integrator's current twenty
+       times for about 10 us.
+     - ``ramp_mismatch``, ``trigger_mismatch``
+   * - 17
+     - ``full_scale`` at ss_hot is 513 mV against 500 mV, 2.6% of margin before extraction.
+     - risks ``full_scale``
+     - RE raised to 18.4 kOhm with CE at 2.75 pF, so tau_E stays 49 ns.
+     - ``full_scale_margin`` row (525 mV) on ``linearity`` at every corner, extracted
+   * - 18
+     - Crossed corners on the first cut's benches. At ff process, 85 C, low supplies and wcs
+       passives the timing baseline sits at 929 mV, all 100 fC pulses are missed, SNR reads
+       15.6 dB and INL 0.88%. At sf, 85 C, low supplies, ``full_scale`` is 494 mV.
+     - fails ``trigger``, ``snr``, ``full_scale`` off the locked corners
+     - The ``restorer`` covers the systematic shift, and the energy gain is raised (case 17).
+     - ``make crossed`` and its record in the design notes

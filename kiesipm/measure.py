@@ -108,6 +108,18 @@ def pulses(time, signal, threshold):
     return list(zip(crossings[0::2], crossings[1::2]))
 
 
+def level(time, signal, start, stop):
+    """Mean of the samples at start <= time < stop, for a baseline before an event."""
+    time, signal = _arrays(time, signal, least=1)
+    _increasing(time)
+    if not stop > start:
+        raise ValueError("the window is empty")
+    inside = (time >= start) & (time < stop)
+    if inside.sum() < 2:
+        raise ValueError(f"fewer than two samples from {start} to {stop}")
+    return float(signal[inside].mean())
+
+
 def match_events(expected, timing, energy, window):
     """Count missing, extra and out-of-order pulses against the expected events.
 

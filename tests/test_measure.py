@@ -209,3 +209,32 @@ def test_match_energy_pulse_running_into_next_event():
     energy = [(1.02e-6, 2.5e-6)]
     count, _ = measure.match_events(events, timing, energy, 50e-9)
     assert count == 1
+
+
+# LEVEL
+
+def test_level_of_a_step_before_its_edge():
+    time = numpy.linspace(0, 10e-6, 1001)
+    signal = numpy.where(time < 5e-6, 0.70, 0.72)
+    assert measure.level(time, signal, 4e-6, 5e-6) == pytest.approx(0.70)
+    assert measure.level(time, signal, 6e-6, 7e-6) == pytest.approx(0.72)
+
+
+def test_level_of_a_ramp_is_its_middle():
+    time = numpy.linspace(0, 1e-6, 101)
+    assert measure.level(time, 2 * time, 0.2e-6, 0.4e-6) == pytest.approx(0.59e-6, rel=1e-6)
+
+
+def test_level_rejects_a_window_outside_the_record():
+    time = numpy.linspace(0, 1e-6, 11)
+    with pytest.raises(ValueError):
+        measure.level(time, time, 2e-6, 3e-6)
+    with pytest.raises(ValueError):
+        measure.level(time, time, 0.5e-6, 0.5e-6)
+
+
+def test_level_rejects_a_garbled_record():
+    with pytest.raises(ValueError):
+        measure.level([0, 1, 2], [0.7, float("nan"), 0.7], 0, 3)
+    with pytest.raises(ValueError):
+        measure.level([0, 2, 1], [0.7, 0.7, 0.7], 0, 3)

@@ -23,7 +23,7 @@ def main():
                 for time, charge in re.findall(r"(?m)^event (\S+) (\S+)\s*$", log)]
     if not expected:
         raise SystemExit("no events in run.log")
-    time, out_t, out_e, _, _ = measure.read_columns(folder / "outputs.txt", 4)
+    time, out_t, out_e, tout, _ = measure.read_columns(folder / "outputs.txt", 4)
     timing = measure.pulses(time, out_t, vdd / 2)
     energy = measure.pulses(time, out_e, vdd / 2)
     errors, descriptions = measure.match_events(expected, timing, energy, WINDOW_S)
@@ -32,6 +32,16 @@ def main():
     print(f"timing_pulses = {len(timing)}")
     print(f"energy_pulses = {len(energy)}")
     print(f"errors = {errors}")
+
+    # BASELINE BEFORE THE LAST DARK PULSE
+    # The restorer must not let the timing baseline sag under the count rate of the train.
+    dark = [start for start, charge, _, _ in expected if charge <= 2 * TIMING_THRESHOLD_C]
+    if dark:
+        start = measure.level(time, tout, expected[0][0] - 0.3e-6, expected[0][0] - 0.05e-6)
+        last = measure.level(time, tout, dark[-1] - 0.3e-6, dark[-1] - 0.05e-6)
+        print(f"baseline_first_mv = {start * 1e3:.3f}")
+        print(f"baseline_last_dark_mv = {last * 1e3:.3f}")
+        print(f"baseline_sag_mv = {abs(start - last) * 1e3:.3f}")
 
 
 if __name__ == "__main__":

@@ -8,7 +8,8 @@ sys.path.insert(0, str(ROOT))
 from kiesipm import ngspice
 
 NODES = ["drain", "xmirror.vcnd", "xmirror.nd", "xmirror.nt", "vcn", "xmirror.vhv", "tin", "tout", "eout",
-         "xtia_t.high", "in"]
+         "xtia_t.high", "in", "vtrim_f", "xrestorer.vc", "xrestorer.fa", "xrestorer.fb", "xrestorer.tail2",
+         "xrestorer.so", "xrestorer.por", "xpedestal.x", "xpedestal.ncg", "xpedestal.gf"]
 
 
 def deck(corner, vtrim):
@@ -18,6 +19,8 @@ def deck(corner, vtrim):
 {ngspice.channel_netlist()}.control
 op
 print {probes} v.xdut.vprobe_tcopy#branch
+print @n.xdut.xrestorer.xmo.nsg13_lv_nmos[ids] @n.xdut.xrestorer.xmfix.nsg13_lv_pmos[ids] @n.xdut.xrestorer.xmt2a.nsg13_lv_nmos[ids] @n.xdut.xrestorer.xmt1.nsg13_lv_nmos[ids] @n.xdut.xrestorer.xmfa.nsg13_lv_pmos[ids]
+print @n.xdut.xpedestal.xmout.nsg13_lv_pmos[ids] @n.xdut.xpedestal.xmcomp.nsg13_lv_nmos[ids] @n.xdut.xpedestal.xmi0.nsg13_lv_nmos[ids]
 .endc
 .end
 """
@@ -27,5 +30,5 @@ for corner in sys.argv[1:] or ["tt"]:
     log = ngspice.run(deck(corner, 1.95), ROOT / "build" / "branches" / f"channel_op_{corner}")
     print(corner)
     for line in log.splitlines():
-        if line.startswith(("v(", "i(")):
+        if line.startswith(("v(", "i(", "@")):
             print("  " + line)

@@ -42,7 +42,7 @@ Rs in junction 2
 Cd junction cathode {sensor_pf}p
 
 * INPUT STAGE
-Xbias ibias_hv ibias_lv vbp vbpc vac ib_mir ib_mirhv ib_tt ib_te ib_ct ib_ce vdd33 vdd12 vss bias
+Xbias ibias_hv ibias_lv vbp vbpc vac ib_mir ib_mirhv ib_tt ib_te ib_ct ib_ce ib_rs ib_pd vdd33 vdd12 vss bias
 Vprobe_aux vdd33 vdd33_aux 0
 Xaux vtrim in {aux_out} vdd33_aux vss aux_amp
 Xrgc in gate drain tin eac vbp vbpc vdd33 vss rgc

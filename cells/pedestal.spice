@@ -1,0 +1,47 @@
+.subckt pedestal vtrim vtrim_f out ib vdd33 vdd12 vss
+
+* TRIM LOW-PASS
+* Spreads every change of slope of the trim over 30 us, so the cancellation below, which lags by
+* its gate filter, leaves a residual far under a millivolt at a reversal of the trim ramp.
+XRlp vtrim vtrim_f vss rppd w=0.5u l=1920u $ 1 MOhm, its noise into the sensor stays near 1.4 pA/rtHz
+XClp vtrim_f vss cap_cmim w=141u l=141u $ 30 pF
+* Large-signal bypass: a trim step of more than about one HV threshold reaches the input stage at once.
+XMup vtrim vtrim vtrim_f vss sg13_hv_nmos w=1u l=0.45u $ diode from the pin
+XMdn vtrim_f vtrim_f vtrim vss sg13_hv_nmos w=1u l=0.45u $ diode towards the pin
+
+* POWER-UP BYPASS
+* The aux amplifier's pair kicks vtrim_f by about 0.4 V while it starts, which the low-pass
+* would hold for a hundred microseconds. A switch shorts the low-pass for about 12 us after
+* vdd33 rises, while por33 decays through 1 MOhm; after that it is off and draws nothing.
+XCpor vdd33 por33 cap_cmim w=81.6u l=81.6u $ 10 pF, lifts por33 with the supply
+XRpor por33 vss vss rppd w=0.5u l=1920u $ 1 MOhm, 10 us
+XMpn por33_n por33 vss vss sg13_hv_nmos w=1u l=1u $ inverter, trips near 0.8 V
+XMpp por33_n por33 vdd33 vdd33 sg13_hv_pmos w=1u l=1u
+XMsw vtrim_f por33_n vtrim vdd33 sg13_hv_pmos w=10u l=0.45u $ a few hundred ohms with its gate at ground
+
+* REPLICA
+XCr x vtrim_f cap_cmim w=81.6u l=81.6u $ 10 pF, Cd/32
+
+* CONVEYOR
+* x is held near ground by a common-gate NMOS on the bias diode's gate line, and its current
+* falls by the replica current.
+XMref ib ib vss vss sg13_lv_nmos w=8u l=1u $ 10 uA diode, wide so its gate stays within the bias copy's compliance at ss_cold
+XMi0 x ib vss vss sg13_lv_nmos w=0.4u l=2u $ 0.25 uA sink I0, a fortieth of the diode
+XMcg ncg ib x vss sg13_lv_nmos w=20u l=1u ng=2 $ deep weak inversion, so x sits 0.2 V to 0.3 V up
+XMpd ncg ncg vdd12 vdd12 sg13_lv_pmos w=1u l=4u $ diode carrying I0 minus the replica current
+* When vtrim comes up, the replica capacitor lifts x far above what the LV devices may take, and I0
+* alone would need tens of microseconds to bring it back. A diode to ground clamps it; at the 0.2 V
+* to 0.3 V of normal operation it carries only picoamperes.
+XMclamp x x vss vss sg13_lv_nmos w=0.5u l=2u $ clamp, off in use
+
+* OUTPUT MIRROR
+* Any voltage noise at x drives the replica too and comes out N times larger, so the mirror gate is
+* filtered at 160 kHz. The gate of the DC compensation sink is filtered the same way.
+XRf ncg gf vss rppd w=0.5u l=1920u $ 1 MOhm
+XCf gf vdd12 cap_cmim w=26u l=26u $ 1 pF
+XMout out gf vdd12 vdd12 sg13_lv_pmos w=16u l=2u ng=2 $ 32 times XMpd in W/L, N = 32
+XRg ib gs vss rppd w=0.5u l=1920u $ 1 MOhm
+XCg gs vss cap_cmim w=26u l=26u $ 1 pF
+XMcomp out gs vss vss sg13_lv_nmos w=12.8u l=2u ng=2 $ 32 times XMi0, takes back the 8 uA that XMout adds
+
+.ends pedestal
