@@ -25,7 +25,7 @@ build/layout/%.gds: layout/%.py layout/kit.py layout/pcell_klayout.py | setup
 # Magic's extraction through the sign-off's LVS match, its fingers gathered into the schematic's
 # instances; the channel benches simulate these netlists for the drawn cells.
 extracted: layout
-	signoff extract signoff/kiesipm_core.toml $(DRAWN)
+	signoff extract layout/extract.toml $(DRAWN)
 	$(PYTHON) layout/extracted.py $(DRAWN)
 
 # MAIN JOB

@@ -92,7 +92,7 @@ plan, which gave cases 10 to 18.
      - ``restorer``: a slow loop that senses the timing TIA output against ``vref_t`` and sinks or
        sources up to about 40 uA at the TIA input.
      - ``baseline_mismatch`` row on ``trigger`` over 8 samples; ``design/restorer/offset.py`` over
-       30 seeds
+       30 seeds (written, not run yet)
    * - 11
      - Sensor dark current at tt moves the timing baseline by 18 mV/uA, so 1 uA holds the timing
        comparator high with the threshold set at zero dark current.
@@ -149,4 +149,4 @@ plan, which gave cases 10 to 18.
        15.6 dB and INL 0.88%. At sf, 85 C, low supplies, ``full_scale`` is 494 mV.
      - fails ``trigger``, ``snr``, ``full_scale`` off the locked corners
      - The ``restorer`` covers the systematic shift, and the energy gain is raised (case 17).
-     - ``make crossed`` and its record in the design notes
+     - ``make crossed`` and its record in the design notes (written, not run yet)

@@ -45,12 +45,16 @@ collapse, its gate charge changes by more than the 1.35 pF on `vcn` can absorb. 
 
 The stretch row (0.5%) also holds at every corner.
 
-## Still open
+## Full-scale margin
 
-The full scale at ss_hot is only 2.7% above the 500 mV row (504 mV with the previous input stage).
+The full scale at ss_hot was only 2.7% above the 500 mV row (504 mV with the previous input stage).
 There the diode cascode sits in triode, the servo raises `vcnd` to 0.83 V, and at higher currents
 the diode bottoms then see more Vds than the energy bottom. The energy gain over the pulse drops to
 0.0365 (0.0389 at tt) in `design/branches/mirror_dc.py`. Doubling XRshift lowers the copy drains by
 only 11 mV at ss_hot and raised the DC INL of the energy copy to 0.47% (tt) and 0.51% (ff_cold), so
-it was not kept. A 3% larger RE would restore the margin, but it moves the energy gain that the
-model row checks.
+it was not kept.
+
+RE is now 18.4 kOhm and CE 2.75 pF, so tau_E stays 49 ns. With the extracted core, `linearity` at
+ss_hot gives 545.6 mV of full scale (9% above the row) and 0.214% INL, and ff_cold, the corner
+with the largest gain, 583.5 mV on the schematic core, which keeps the output under 0.89 V at
+1.32 V. The project row `full_scale_margin` holds 525 mV at every corner.
