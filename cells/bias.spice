@@ -4,6 +4,9 @@
 * Stacked diodes give the sinks a cascode, because the vbp sink sits 1.8 V above the reference.
 XMref_hv_cas ibias_hv ibias_hv ref_hv vss sg13_hv_nmos w=20u l=1u ng=2 ; same as XMref_hv, the top of the stack is the sink cascode gate
 XMref_hv ref_hv ref_hv vss vss sg13_hv_nmos w=20u l=1u ng=2 ; 20 uA at 1 uA/um
+* The reference input carries only gate capacitance, and a fast edge on vdd33 during a large event
+* left the simulator unable to settle it; 1 pF holds it and filters the bench current's noise.
+XCref_hv ibias_hv vss cap_cmim w=26u l=26u ; 1 pF
 XMsnk_bp bp_sink ref_hv vss vss sg13_hv_nmos w=24u l=1u ng=2 ; 24 uA for vbp
 XMsnk_bp_cas vbp ibias_hv bp_sink vss sg13_hv_nmos w=24u l=1u ng=2 ; same size as its sink, so the sink sees the reference Vds
 XMsnk_bpc bpc_sink ref_hv vss vss sg13_hv_nmos w=6u l=1u ng=1 ; 6 uA for vbpc
@@ -40,6 +43,7 @@ XCvac_gate vac_gate vss cap_cmim w=20u l=20u ; 0.6 pF, filters the replica gate
 * Every device of the chain is degenerated, because the noise of the ib_mir copy reaches the timing
 * output through the mirror's cascode line down to low frequencies.
 XMref_lv ibias_lv ibias_lv ref_lv_deg vss sg13_lv_nmos w=8u l=4u ng=2 ; long for gds
+XCref_lv ibias_lv vss cap_cmim w=26u l=26u ; 1 pF, as on the HV reference
 XRref_lv ref_lv_deg vss vss rppd w=0.5u l=19.2u ; 10 kOhm, 0.1 V
 XMsnk_lv vbp_lv ibias_lv snk_lv_deg vss sg13_lv_nmos w=8u l=4u ng=2 ; 10 uA, 1:1 with XMref_lv
 XRsnk_lv snk_lv_deg vss vss rppd w=0.5u l=19.2u
