@@ -22,10 +22,12 @@ ten pulses were missed, and `snr` read 1.3 dB.
   the bench currents, and the solver options gmin, abstol, pivrel, itl1, vntol, reltol and the
   sparse solver did not help.
 
-## What stands in
+## Status
 
-The benches let the transient start ramp the supplies over 50 us and run for 1 ms (`optran` in the
-sign-off configuration's `[spice] init`), so the power-on signals fire and the integrators settle
-before the analysis. This applies only where the operating point fails, which is ss_cold. A run of
-`trigger` at ss_cold (schematic blocks, extracted core) then gave the figures in the README table.
-The cause of the NaN is not found; the ss_cold figures rest on that transient start.
+Not mended. A transient start that ramps the supplies over 50 us and runs 1 ms (`optran 1 1 1 100n
+1m 50u`) did not help either: `trigger` at ss_cold still read a 419 mV baseline and missed all ten
+pulses, because the restorer's bias copy had not come up in it, and each operating point took
+2.5 minutes, which made CI too long. It is not used. The benches at ss_cold run on ngspice's
+default transient start, and the rows that fail there are listed in the pending list with this
+cause. Note that `zin` at ss_cold then reads 0 ohm, which meets its row only because the analysis
+ran on an unsettled operating point; that figure is not a result.
