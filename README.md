@@ -39,51 +39,66 @@ the aux input pair common-centroid. The GDS is built by `make layout` and never 
 
 ## Results
 
-All figures are schematic simulations of the whole channel on transistors (no layout is
-extracted yet), with estimated wire loads. They were printed by `signoff run
-signoff/kiesipm.toml` in a `.ci/run` of commit e32981c on a clean clone. Mismatch rows run 8
-fixed seeds at tt, and the table gives the worst sample.
+The figures below come from this design (commits 0c72965 and later, whose circuits are the same):
+`signoff run signoff/kiesipm_core.toml` for `zin_core`, a `.ci/run` of 0c72965 on a clean clone
+that was stopped before its end for the rows from `zin` to `trigger` at tt, ss_hot and ff_cold,
+`signoff run signoff/kiesipm.toml` in the working tree (also not run to its end) for ss_cold and
+the mismatch samples, and single benches with `signoff sim` for the rest. Blank cells were not
+run on this design, and `signoff/pending` holds what is not met. Figures in parentheses at
+ss_cold come from a transient start on an unsettled operating point and are not results. The
+three drawn cells are simulated from Magic's capacitance extraction of their layouts, with the
+fingers gathered into the schematic's instances; every other block is its schematic, with
+estimated wire loads between blocks. `zin_core` is the drawn core alone with the bias cell and
+both TIAs as schematics. Mismatch rows run 8 fixed seeds at tt. Rows marked project are the project's own, beside the
+specification's.
 
 | row | limit | tt | ss_hot | ss_cold | ff_cold |
 |---|---|---|---|---|---|
-| zin (ohm, worst of three trims) | <= 15 | 9.65 | 11.8 | 9.19 | 7.95 |
-| bandwidth (MHz) | >= 25 | 59.5 | 50.7 | 67.1 | 68.9 |
-| rgc_loop, 320 pF (deg) | >= 55 | 68.3 | 69.7 | 65.4 | 67.1 |
-| startup (us) | <= 20 | 5.95 | 6.62 | 6.71 | 5.41 |
-| inl (% of full scale) | <= 1 | 0.206 | 0.232 | 0.217 | 0.249 |
-| full_scale (mV) | >= 500 | 546 | 513 | 549 | 551 |
-| inl_stretch (% of full scale) | <= 0.5 (stretch) | 0.206 | 0.232 | 0.217 | 0.249 |
-| energy_loop (deg) | >= 60 | 87.5 | 85.2 | 91.9 | 88.5 |
-| trigger (missed pulses) | 0 | 0 | 0 | 0 | 0 |
-| trigger_mismatch (missed pulses) | 0 | 0 | | | |
-| ramp (false fires) | 0 | 2 | 2 | 2 | 2 |
-| ramp_mismatch (false fires) | 0 | 2 | | | |
-| snr (dB) | >= 20 | 21.9 | 21.4 | 21.9 | 22.1 |
-| baseline_shift (mV) | <= 5 | 1.29 | 1.85 | 0.73 | 1.08 |
-| timing_loop (deg) | >= 60 | 85.3 | 89.3 | 86.9 | 82.6 |
-| jitter (ps rms) | <= 20 (stretch) | 423 | 516 | 429 | 355 |
-| channel (event errors) | 0 | 0 | 0 | 0 | 0 |
+| zin (ohm, worst of three trims) | <= 15 | 9.84 | 11.9 | (9.31) | 8.17 |
+| zin_core, drawn core alone (ohm) | <= 15 | 9.21 | 11.3 | (8.80) | 7.55 |
+| bandwidth (MHz) | >= 25 | 55.9 | 48.9 | (79.1) | 62.7 |
+| rgc_loop, 320 pF (deg) | >= 55 | 70.2 | 71.1 | | 69.4 |
+| startup (us) | <= 20 | 5.95 | 6.62 | 6.70 | 5.41 |
+| inl (% of full scale) | <= 1 | 0.218 | 0.213 | (0.128) | 0.263 |
+| full_scale (mV) | >= 500 | 578 | 546 | (585) | 582 |
+| energy_loop (deg) | >= 60 | 86.4 | 84.2 | (90.8) | 87.3 |
+| trigger (missed pulses) | 0 | 0 | 0 | no figure | 0 |
+| ramp (false fires) | 0 | | 0 | | |
+| snr (dB) | >= 20 | 21.3 | 20.8 | 11.2 | |
+| timing_loop (deg) | >= 60 | | 90.8 | (136) | |
 | events_tt (event errors) | 0 | 0 | | | |
-| power (mW) | <= 16 | 14.9 | | | |
 | model (%) | <= 3 | no model yet | | | |
+| project: powerup_drain (V) | <= 1.32 | 0.83 | 0.85 | 0.96 | 0.78 |
+| project: powerup_timing_input (V) | <= 1.32 | 0.99 | 1.02 | 1.13 | 0.99 |
+| project: full_scale_margin (mV) | >= 525 | 578 | 546 | (585) | 582 |
+| project: baseline_mismatch (mV, worst of the samples read) | <= 5 | 8.52 | | | |
+| project: dark_current (pulses) | 0 | 0 | | | |
+| project: dark_baseline (mV) | <= 5 | 3.07 | | | |
+| project: pedestal_residual (mV) | <= 1 | | 0.48 | | |
+| project: baseline_sag (mV) | <= 2 | 1.62 | | | |
 
-Other figures printed by the same run: with a 100 pF sensor the regulation loop keeps only 28 to
-36 degrees, so the 55 degrees are shown for the 320 pF sensor alone. The timing input
-peaks at 1.27 V at power-up (ss_cold, the worse of the two supply ramps), and the timing copy keeps
-123 mV to 171 mV of Vds above Vdsat at the 100 pC peak.
+At ss_cold the whole-channel operating point does not converge, and ngspice's transient start
+leaves the restorer and the mirror servo unsettled, so the ss_cold figures are not results (`zin`
+reads 0 ohm there for that reason). The design note on the operating point at ss_cold records
+what was tried, and `signoff/pending` lists every row that fails there. The ramp row is met at
+ss_hot on this design (threshold 8.21 mV above the highest output against five sigma of 7.92 mV),
+and was met at tt with an earlier sizing of the restorer; the trim-ramp pedestal is cancelled by
+the pedestal block and what remains (0.4 mV to 0.5 mV) by the restorer. The jitter stretch row is out of reach with this
+shaping, as the plan expected.
 
-The `ramp` row is not met. The comparator holds still during the trim ramp at every corner and
-sample, but the bench also counts a fire wherever the threshold is less than five rms noise
-values above the highest timing output. The threshold stands 2.5 mV to 5.3 mV above it, against
-five times the 1.5 mV to 1.8 mV of timing noise, so each trim end counts one fire. The jitter stretch row is out of reach with this shaping, as the plan expected.
+The drawn core (DRC clean in the kit's KLayout deck and matched by Magic and netgen, both through
+`kiesipm_core`) measures 334.5 um x 162.2 um for `rgc`, 290.7 um x 303.0 um for `aux_amp` and
+334.5 um x 199.8 um for `mirror`, 0.21 mm2 in all. The planted layout fault (the energy copy drawn
+as two units) fails LVS.
+
 The plan estimates an energy dead time of about 4.5 us after a 100 pC event, set by the
 AC-coupling undershoot. The event benches keep their gaps to it, and it has not been measured on
-its own.
-Everything open is listed in `signoff/pending`.
+its own. Everything open is listed in `signoff/pending`.
 
 ![channel bench at tt](doc/channel.png)
 
-`doc/channel.png` is generated by `doc/plots/channel.py` from the channel bench at tt (schematic).
+`doc/channel.png` is generated by `doc/plots/channel.py` from the channel bench at tt of the first
+cut (schematic); it was not regenerated for this design.
 
 ### Departures from the plan
 
