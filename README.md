@@ -63,7 +63,8 @@ specification's.
 | full_scale (mV) | >= 500 | 578 | 546 | (585) | 582 |
 | energy_loop (deg) | >= 60 | 86.4 | 84.2 | (90.8) | 87.3 |
 | trigger (missed pulses) | 0 | 0 | 0 | no figure | 0 |
-| ramp (false fires) | 0 | | 0 | | |
+| trigger_mismatch (missed pulses) | 0 | 0 (worst of 8) | | | |
+| ramp (false fires) | 0 | 0 | 0 | | |
 | snr (dB) | >= 20 | 21.3 | 20.8 | 11.2 | |
 | timing_loop (deg) | >= 60 | | 90.8 | (136) | |
 | events_tt (event errors) | 0 | 0 | | | |
@@ -71,18 +72,18 @@ specification's.
 | project: powerup_drain (V) | <= 1.32 | 0.83 | 0.85 | 0.96 | 0.78 |
 | project: powerup_timing_input (V) | <= 1.32 | 0.99 | 1.02 | 1.13 | 0.99 |
 | project: full_scale_margin (mV) | >= 525 | 578 | 546 | (585) | 582 |
-| project: baseline_mismatch (mV, worst of the samples read) | <= 5 | 8.52 | | | |
+| project: baseline_mismatch (mV) | <= 5 | 8.52 (worst of 8) | | | |
 | project: dark_current (pulses) | 0 | 0 | | | |
 | project: dark_baseline (mV) | <= 5 | 3.07 | | | |
-| project: pedestal_residual (mV) | <= 1 | | 0.48 | | |
+| project: pedestal_residual (mV) | <= 1 | 0.41 | 0.48 | | |
 | project: baseline_sag (mV) | <= 2 | 1.62 | | | |
 
 At ss_cold the whole-channel operating point does not converge, and ngspice's transient start
 leaves the restorer and the mirror servo unsettled, so the ss_cold figures are not results (`zin`
 reads 0 ohm there for that reason). The design note on the operating point at ss_cold records
 what was tried, and `signoff/pending` lists every row that fails there. The ramp row is met at
-ss_hot on this design (threshold 8.21 mV above the highest output against five sigma of 7.92 mV),
-and was met at tt with an earlier sizing of the restorer; the trim-ramp pedestal is cancelled by
+tt and ss_hot on this design (the threshold stands 9.54 mV and 8.21 mV above the highest output,
+against five sigma of 8.68 mV and 7.92 mV); the trim-ramp pedestal is cancelled by
 the pedestal block and what remains (0.4 mV to 0.5 mV) by the restorer. The jitter stretch row is out of reach with this
 shaping, as the plan expected.
 
