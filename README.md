@@ -42,7 +42,7 @@ the aux input pair common-centroid. The GDS is built by `make layout` and never 
 The figures below come from this design (commits 0c72965 and later, whose circuits are the same):
 `signoff run signoff/kiesipm_core.toml` for `zin_core`, a `.ci/run` of 0c72965 on a clean clone
 that was stopped before its end for the rows from `zin` to `trigger` at tt, ss_hot and ff_cold,
-`signoff run signoff/kiesipm.toml` in the working tree (also not run to its end) for ss_cold and
+`signoff run signoff/kiesipm.toml` in the working tree (also not run to its end) for ss_cold, `ramp` at tt and
 the mismatch samples, and single benches with `signoff sim` for the rest. Blank cells were not
 run on this design, and `signoff/pending` holds what is not met. Figures in parentheses at
 ss_cold come from a transient start on an unsettled operating point and are not results. The
