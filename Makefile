@@ -26,7 +26,7 @@ build/layout/%.gds: layout/%.py layout/kit.py layout/pcell_klayout.py | setup
 # instances; the channel benches simulate these netlists for the drawn cells.
 extracted: layout
 	signoff extract layout/extract.toml $(DRAWN)
-	$(PYTHON) layout/extracted.py $(DRAWN)
+	$(PYTHON) layout/fingers.py $(DRAWN)
 
 # MAIN JOB
 channel: setup extracted

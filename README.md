@@ -121,7 +121,7 @@ cut (schematic); it was not regenerated for this design.
 - The pedestal block uses HV devices for its large-signal bypass and for a power-up bypass that
   shorts the trim low-pass for about 12 us after vdd33 rises (see the design notes).
 - The drawn cells are simulated from Magic's extraction with their fingers gathered into the
-  schematic's instances (`layout/extracted.py`); the design note on extracted netlists gives why.
+  schematic's instances (`layout/fingers.py`); the design note on merged fingers gives why.
 - The top level holds three zero-volt sources as measurement points (the timing copy into its
   TIA, the aux amplifier's supply, and the loop break at M1's gate). They are wires in the
   product.

@@ -9,7 +9,7 @@ amplifier's input pair is split to control.
 
 ## Fix
 
-`layout/extracted.py` takes Magic's netlist from `signoff extract` (which first matches it to the
+`layout/fingers.py` takes Magic's netlist from `signoff extract` (which first matches it to the
 schematic) and gathers the fingers that share model, terminals, length and finger width into as
 many instances as the schematic has of them, with their drain and source areas and perimeters
 summed. Shorted dummies and the wiring of nets that only they touch are dropped, and bent rppd
