@@ -3,7 +3,7 @@ PYTHON := $(VENV)/bin/python3
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 
-.PHONY: setup layout extracted channel check test signoff crossed gmid decks clean
+.PHONY: setup layout extracted channel check test signoff crossed spread gmid decks clean
 
 setup: $(VENV)/.done
 
@@ -46,6 +46,9 @@ signoff: setup extracted
 # Outside CI: one short bench of each block at the crossings of the specification's ranges.
 crossed: setup extracted
 	$(PYTHON) design/crossed/run.py
+
+spread: setup extracted
+	$(PYTHON) design/restorer/offset.py
 
 # GENERATED FILES
 gmid: setup

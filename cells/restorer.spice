@@ -3,45 +3,65 @@
 * BIAS
 XMbias ib ib nb vss sg13_lv_nmos w=8u l=1u $ 10 uA, wide so its gate stays within the bias copy's compliance at ss_cold
 XRbias nb vss vss rppd w=0.5u l=4.8u $ 2.5 kOhm, 25 mV, as every degenerated copy below
-XMt1 tail1 ib nt1 vss sg13_lv_nmos w=2u l=1u $ preamplifier tail near 2.5 uA, a quarter of the diode
-XRt1 nt1 vss vss rppd w=0.5u l=19.2u $ 10 kOhm
-XMt2a tail2 ib nt2 vss sg13_lv_nmos w=0.3u l=20u $ two long devices in series give about 20 nA
-XMt2b nt2 ib vss vss sg13_lv_nmos w=0.3u l=20u
+XMfref pf ib nfref vss sg13_lv_nmos w=3.2u l=1u $ 3.6 uA into the fold gate line, which scales the whole preamplifier
+XRfref nfref vss vss rppd w=0.5u l=12u $ 6.25 kOhm
+XMfd pf pf sfd vdd12 sg13_lv_pmos w=16u l=8u $ fold gate line, the same device as the fold sources
+XRfd vdd12 sfd vss rppd w=1u l=96u $ 25 kOhm, 90 mV
+XMtp td pf stp vdd12 sg13_lv_pmos w=20u l=8u $ 1.25 times the fold current, so the loads carry a fixed share of it
+XRtp vdd12 stp vss rppd w=1u l=76.8u $ 20 kOhm, the same drop as XRfd
+XMtd td td vss vss sg13_lv_nmos w=4u l=4u $ long, so the tail copy does not depend on the drain voltage
+XMt1 tail1 td vss vss sg13_lv_nmos w=4u l=4u $ preamplifier tail near 4.5 uA, 1:1 with XMtd
+XMt2a tail2 ib nt2 vss sg13_lv_nmos w=0.15u l=40u $ two long devices in series give about 9 nA
+XMt2b nt2 ib vss vss sg13_lv_nmos w=0.15u l=40u
 XMpsink pg ib np vss sg13_lv_nmos w=8u l=1u $ 10 uA into the PMOS gate line
 XRpsink np vss vss rppd w=0.5u l=4.8u
 XMpg pg pg spg vdd12 sg13_lv_pmos w=10u l=2u $ PMOS gate line, weak inversion at 10 uA
 XRpg vdd12 spg vss rppd w=0.5u l=19.2u $ 10 kOhm
 
 * PREAMPLIFIER
-* A folded stage, so that its output sits a fixed 0.55 V above ground at every supply and the
-* integrator pair below keeps its headroom. The error saturates once fa and fb leave that pair's
-* linear range, about 10 mV at the input, so a railed output after a large event counts as a few
-* millivolts.
-XMa fa tout tail1 vss sg13_lv_nmos w=20u l=2u ng=2 $ weak inversion at 1.25 uA, 40 um2 for 0.6 mV of offset
-XMb fb vref tail1 vss sg13_lv_nmos w=20u l=2u ng=2 $ matches XMa
-XMfa fa pg sfa vdd12 sg13_lv_pmos w=3.5u l=2u $ 3.5 uA, of which 2.8 uA reach the load
-XRfa vdd12 sfa vss rppd w=0.5u l=55u $ 28.6 kOhm
-XMfb fb pg sfb vdd12 sg13_lv_pmos w=3.5u l=2u $ matches XMfa
-XRfb vdd12 sfb vss rppd w=0.5u l=55u
-XRla fa vss vss rppd w=0.5u l=384u $ 200 kOhm, 0.55 V and a gain near 6
-XRlb fb vss vss rppd w=0.5u l=384u $ matches XRla
+* A folded stage with its loads to ground, so its output sits a fixed height above ground at every
+* supply. The pair's tail and the fold sources are copies of one PMOS line, so the load current,
+* and with it the output level, follows the fold current and not the difference of two references.
+* The pair's drains must stay near 0.7 V, or the pair leaves saturation and the gain falls to
+* about 3. The loads are tapped lower down for the integrator. The error saturates once the
+* integrator pair leaves its linear range, about 8 mV at the input, so a railed output after a
+* large event counts as a few millivolts.
+XRia tout ina vss rppd w=0.5u l=38.4u $ 20 kOhm between the timing output and the pair's 1.3 pF, more makes the power-up settle ring
+XRib vref inb vss rppd w=0.5u l=38.4u $ matches XRia
+XMa fa ina tail1 vss sg13_lv_nmos w=40u l=8u ng=4 $ weak inversion at 2.3 uA, 320 um2 for 0.3 mV of offset
+XMb fb inb tail1 vss sg13_lv_nmos w=40u l=8u ng=4 $ matches XMa
+XMfa fa pf sfa vdd12 sg13_lv_pmos w=16u l=8u $ 3.6 uA, 128 um2, of which 1.3 uA reach the load
+XRfa vdd12 sfa vss rppd w=1u l=96u $ 25 kOhm, wide for its matching
+XMfb fb pf sfb vdd12 sg13_lv_pmos w=16u l=8u $ matches XMfa
+XRfb vdd12 sfb vss rppd w=1u l=96u
+XRua fa ca vss rppd w=0.5u l=146u $ 76 kOhm, cascode gate near 0.58 V
+XRma ca ta vss rppd w=0.5u l=292u $ 152 kOhm, integrator gate near 0.39 V
+XRla ta vss vss rppd w=0.5u l=582.7u $ 303 kOhm, 531 kOhm in all for 0.69 V and a gain near 15
+XRub fb cb vss rppd w=0.5u l=146u $ matches XRua
+XRmb cb tb vss rppd w=0.5u l=292u $ matches XRma
+XRlb tb vss vss rppd w=0.5u l=582.7u $ matches XRla
 
 * INTEGRATOR
-XMc nc fa tail2 vss sg13_lv_nmos w=4u l=4u $ 10 nA a side, its gm sets the loop time constant near 3 us
-XMd vc fb tail2 vss sg13_lv_nmos w=4u l=4u $ matches XMc
-XMpc nc nc vdd12 vdd12 sg13_lv_pmos w=4u l=4u $ mirror load
-XMpd vc nc vdd12 vdd12 sg13_lv_pmos w=4u l=4u $ matches XMpc
+* The cascodes hold both drains of the pair at the same voltage wherever vc sits. Without them, the
+* 0.4 V between nc and vc gave about 10 mV of offset at the integrator input, because the NMOS
+* has a gm/gds below 50 in weak inversion even at 16 um.
+XMcc nc ca dc vss sg13_lv_nmos w=4u l=4u $ cascode, gate from the load tap
+XMdc vc cb dd vss sg13_lv_nmos w=4u l=4u $ matches XMcc
+XMc dc ta tail2 vss sg13_lv_nmos w=4u l=16u $ 4.5 nA a side, its gm with the preamplifier's gain sets the loop time constant near 3 us
+XMd dd tb tail2 vss sg13_lv_nmos w=4u l=16u $ matches XMc
+XMpc nc nc vdd12 vdd12 sg13_lv_pmos w=4u l=8u $ mirror load
+XMpd vc nc vdd12 vdd12 sg13_lv_pmos w=4u l=8u $ matches XMpc
 XCint vc vss cap_cmim w=115u l=115u $ 20 pF, referred to ground as the sink's source
 
 * FAST SETTLE
-* After the 1.2 V supply rises, por follows it and decays through 1 MOhm, which adds a twenty
-* times larger integrator tail for about 10 us. It settles a start far off the balance point,
-* where the normal tail would slew the 20 pF for tens of microseconds.
+* After the 1.2 V supply rises, por follows it and decays through 1 MOhm, which adds a much
+* larger integrator tail for about 10 us. It settles a start far off the balance point, where the
+* normal tail would need about a millisecond to slew the 20 pF.
 XCpor_up vdd12 por cap_cmim w=81.6u l=81.6u $ 10 pF, lifts por with the supply
 XCpor por vss cap_cmim w=81.6u l=81.6u $ 10 pF, about 10 us with XRpor
 XRpor por vss vss rppd w=0.5u l=1920u $ 1 MOhm
 XMfs tail2 por nfast vss sg13_lv_nmos w=1u l=0.5u $ switch, off with por at ground
-XMf nfast ib vss vss sg13_lv_nmos w=1u l=2.5u $ about 400 nA
+XMf nfast ib vss vss sg13_lv_nmos w=1.5u l=2.5u $ about 600 nA
 
 * OUTPUT
 * A steered sink against a steady source, so the loop can both add and take current at the timing

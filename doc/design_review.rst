@@ -6,7 +6,7 @@ hand. They worked concrete cases by hand arithmetic and reported faults they cou
 below gives the failing case, its severity, what the plan now does about it, and the bench that
 covers it. A second reading added case 9, which was also found by arithmetic only. The first cut
 on transistors was then reviewed from its netlists and runs, with one more reading of the revised
-plan, which gave cases 10 to 18.
+plan, which gave cases 10 to 18. Case 19 was met while closing the corners.
 
 .. list-table::
    :header-rows: 1
@@ -150,3 +150,12 @@ plan, which gave cases 10 to 18.
      - fails ``trigger``, ``snr``, ``full_scale`` off the locked corners
      - The ``restorer`` covers the systematic shift, and the energy gain is raised (case 17).
      - ``make crossed`` and its record in the design notes (written, not run yet)
+   * - 19
+     - The whole channel's operating point at ss_cold. Gmin and source stepping both fail, and
+       ngspice's transient fallback leaves the restorer and the mirror servo unsettled, so every
+       timing row there fails or reads a figure that is not a result.
+     - voids every ss_cold row
+     - Each channel bench runs through ``benches/continuation.py``, which seeds the operating
+       point with nodesets from a DC sweep of the temperature out of 27 C and fails the run on
+       any transient fallback.
+     - every channel bench at ss_cold, and ``tests/test_continuation.py``

@@ -9,7 +9,7 @@ import sys
 ROOT = pathlib.Path(__file__).resolve().parents[2]
 BUILD = ROOT / "build" / "crossed"
 NOTE = ROOT / "doc" / "notes" / "crossed-corners.md"
-WORKERS = 6
+WORKERS = 5
 
 # CROSSINGS
 # Process, supplies, temperature and passives that no locked corner combines.
@@ -62,8 +62,8 @@ params = {{vdd33 = {vdd33}}}
 def run(name, bench, samples):
     folder = BUILD / name / bench
     command = ["signoff", "sim", str(config(name, CROSSINGS[name])), bench, "--corner", name,
-               "--samples", str(samples), "--out", str(folder)]
-    done = subprocess.run(command, cwd=ROOT, capture_output=True, text=True, timeout=3600)
+               "--samples", str(samples), "--out", str(folder), "-j", "1"]
+    done = subprocess.run(command, cwd=ROOT, capture_output=True, text=True)
     figures, rows = [], []
     for line in done.stdout.splitlines():
         if ROW.match(line):
