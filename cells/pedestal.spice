@@ -11,10 +11,12 @@ XMdn vtrim_f vtrim_f vtrim vss sg13_hv_nmos w=1u l=0.45u $ diode towards the pin
 
 * POWER-UP BYPASS
 * The aux amplifier's pair kicks vtrim_f by about 0.4 V while it starts, which the low-pass
-* would hold for a hundred microseconds. A switch shorts the low-pass for about 12 us after
-* vdd33 rises, while por33 decays through 1 MOhm; after that it is off and draws nothing.
+* would hold for a hundred microseconds. A switch shorts the low-pass for about 25 us after
+* vdd33 rises, while por33 decays through 2 MOhm; after that it is off and draws nothing. The
+* replica node x falls for about 15 us after power-up, and a release before it settles couples
+* that fall into vtrim_f through XCr.
 XCpor vdd33 por33 cap_cmim w=81.6u l=81.6u $ 10 pF, lifts por33 with the supply
-XRpor por33 vss vss rppd w=0.5u l=1920u $ 1 MOhm, 10 us
+XRpor por33 vss vss rppd w=0.5u l=3840u $ 2 MOhm, 20 us, so the release comes after the replica node has settled
 XMpn por33_n por33 vss vss sg13_hv_nmos w=1u l=1u $ inverter, trips near 0.8 V
 XMpp por33_n por33 vdd33 vdd33 sg13_hv_pmos w=1u l=1u
 XMsw vtrim_f por33_n vtrim vdd33 sg13_hv_pmos w=10u l=0.45u $ a few hundred ohms with its gate at ground

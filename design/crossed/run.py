@@ -9,7 +9,7 @@ import sys
 ROOT = pathlib.Path(__file__).resolve().parents[2]
 BUILD = ROOT / "build" / "crossed"
 NOTE = ROOT / "doc" / "notes" / "crossed-corners.md"
-WORKERS = 5
+WORKERS = 4
 
 # CROSSINGS
 # Process, supplies, temperature and passives that no locked corner combines.
