@@ -6,7 +6,7 @@ hand. They worked concrete cases by hand arithmetic and reported faults they cou
 below gives the failing case, its severity, what the plan now does about it, and the bench that
 covers it. A second reading added case 9, which was also found by arithmetic only. The first cut
 on transistors was then reviewed from its netlists and runs, with one more reading of the revised
-plan, which gave cases 10 to 18. Case 19 was met while closing the corners.
+plan, which gave cases 10 to 18. Cases 19 and 20 were met while closing the corners.
 
 .. list-table::
    :header-rows: 1
@@ -159,3 +159,11 @@ plan, which gave cases 10 to 18. Case 19 was met while closing the corners.
        point with nodesets from a DC sweep of the temperature out of 27 C and fails the run on
        any transient fallback.
      - every channel bench at ss_cold, and ``tests/test_continuation.py``
+   * - 20
+     - ``startup`` at ss process, -20 C, 1.08 V and bcs passives. The trim low-pass's power-up
+       bypass let go at 8 us, while the pedestal's replica node was still falling, and its
+       fall reached the trim through the replica capacitor: the input node stood 11 mV off at
+       25 us.
+     - fails ``startup`` off the locked corners
+     - The power-on delay's resistor doubled to 2 MOhm; ``startup`` settles in 6.60 us there.
+     - ``make crossed`` (crossing ``ss_cold_bcs``)

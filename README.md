@@ -39,62 +39,65 @@ the aux input pair common-centroid. The GDS is built by `make layout` and never 
 
 ## Results
 
-The figures below come from this design (commits 0c72965 and later, whose circuits are the same):
-`signoff run signoff/kiesipm_core.toml` for `zin_core`, a `.ci/run` of 0c72965 on a clean clone
-that was stopped before its end for the rows from `zin` to `trigger` at tt, ss_hot and ff_cold,
-`signoff run signoff/kiesipm.toml` in the working tree (also not run to its end) for ss_cold, `ramp` at tt and
-the mismatch samples, and single benches with `signoff sim` for the rest. Blank cells were not
-run on this design, and `signoff/pending` holds what is not met. Figures in parentheses at
-ss_cold come from a transient start on an unsettled operating point and are not results. The
-three drawn cells are simulated from Magic's capacitance extraction of their layouts, with the
-fingers gathered into the schematic's instances; every other block is its schematic, with
-estimated wire loads between blocks. `zin_core` is the drawn core alone with the bias cell and
-both TIAs as schematics. Mismatch rows run 8 fixed seeds at tt. Rows marked project are the project's own, beside the
-specification's.
+The figures below come from `.ci/run` of commit 20064e7 on a clean clone, that is `signoff run`
+of both configurations. The three drawn cells are simulated from Magic's capacitance extraction
+of their layouts, with the fingers gathered into the schematic's instances. Every other block is
+its schematic, with estimated wire loads between blocks. `zin_core` is the drawn core alone with
+the bias cell and both TIAs as schematics. Mismatch rows run 8 fixed seeds at tt and give the
+worst sample. Rows marked project are the project's own, beside the specification's, and
+`signoff/pending` holds what is not met.
 
 | row | limit | tt | ss_hot | ss_cold | ff_cold |
 |---|---|---|---|---|---|
-| zin (ohm, worst of three trims) | <= 15 | 9.84 | 11.9 | (9.31) | 8.17 |
-| zin_core, drawn core alone (ohm) | <= 15 | 9.21 | 11.3 | (8.80) | 7.55 |
-| bandwidth (MHz) | >= 25 | 55.9 | 48.9 | (79.1) | 62.7 |
-| rgc_loop, 320 pF (deg) | >= 55 | 70.2 | 71.1 | | 69.4 |
+| zin (ohm, worst of three trims) | <= 15 | 9.84 | 11.94 | 9.33 | 8.16 |
+| zin_core, drawn core alone (ohm) | <= 15 | 9.21 | 11.28 | 8.79 | 7.55 |
+| bandwidth (MHz) | >= 25 | 56.5 | 49.1 | 64.7 | 63.2 |
+| rgc_loop, 320 pF (deg) | >= 55 | 70.2 | 71.1 | 67.5 | 69.4 |
 | startup (us) | <= 20 | 5.95 | 6.62 | 6.70 | 5.41 |
-| inl (% of full scale) | <= 1 | 0.218 | 0.213 | (0.128) | 0.263 |
-| full_scale (mV) | >= 500 | 578 | 546 | (585) | 582 |
-| energy_loop (deg) | >= 60 | 86.4 | 84.2 | (90.8) | 87.3 |
-| trigger (missed pulses) | 0 | 0 | 0 | no figure | 0 |
-| trigger_mismatch (missed pulses) | 0 | 0 (worst of 8) | | | |
-| ramp (false fires) | 0 | 0 | 0 | | |
-| snr (dB) | >= 20 | 21.3 | 20.8 | 11.2 | |
-| timing_loop (deg) | >= 60 | | 90.8 | (136) | |
+| inl (% of full scale) | <= 1 | 0.218 | 0.214 | 0.230 | 0.263 |
+| full_scale (mV) | >= 500 | 578 | 546 | 580 | 582 |
+| energy_loop (deg) | >= 60 | 86.4 | 84.2 | 90.8 | 87.3 |
+| trigger (missed pulses) | 0 | 0 | 0 | 0 | 0 |
+| trigger_mismatch (missed pulses) | 0 | 0 | | | |
+| ramp (false fires) | 0 | 0 | 0 | 0 | 0 |
+| ramp_mismatch (false fires) | 0 | 0 | | | |
+| snr (dB) | >= 20 | 21.08 | 20.72 | 21.44 | 21.14 |
+| baseline_shift (mV) | <= 5 | 0.001 | 0.001 | 0.002 | 0.001 |
+| timing_loop (deg) | >= 60 | 87.3 | 91.9 | 88.9 | 84.6 |
+| channel (event errors) | 0 | 0 | 0 | 0 | 0 |
 | events_tt (event errors) | 0 | 0 | | | |
+| power (mW) | <= 16 | 15.06 | | | |
+| jitter, stretch (ps rms) | <= 20 | 469 | 564 | 459 | 402 |
 | model (%) | <= 3 | no model yet | | | |
-| project: powerup_drain (V) | <= 1.32 | 0.83 | 0.85 | 0.96 | 0.78 |
-| project: powerup_timing_input (V) | <= 1.32 | 0.99 | 1.02 | 1.13 | 0.99 |
-| project: full_scale_margin (mV) | >= 525 | 578 | 546 | (585) | 582 |
-| project: baseline_mismatch (mV) | <= 5 | 8.52 (worst of 8) | | | |
-| project: dark_current (pulses) | 0 | 0 | | | |
-| project: dark_baseline (mV) | <= 5 | 3.07 | | | |
-| project: pedestal_residual (mV) | <= 1 | 0.41 | 0.48 | | |
-| project: baseline_sag (mV) | <= 2 | 1.62 | | | |
+| project: full_scale_margin (mV) | >= 525 | 578 | 546 | 580 | 582 |
+| project: powerup_drain (V) | <= 1.32 | 0.82 | 0.85 | 0.96 | 0.77 |
+| project: powerup_timing_input (V) | <= 1.32 | 0.99 | 0.98 | 1.13 | 0.97 |
+| project: baseline_mismatch (mV) | <= 5 | 0.94 | | | |
+| project: dark_current (pulses) | 0 | 0 | 0 | 0 | 0 |
+| project: dark_baseline (mV) | <= 5 | 0.07 | 0.06 | 0.10 | 0.15 |
+| project: pedestal_residual (mV) | <= 1 | 0.44 | 0.52 | 0.46 | 0.16 |
+| project: baseline_sag (mV) | <= 2 | 1.64 | | | |
 
-At ss_cold the whole-channel operating point does not converge, and ngspice's transient start
-leaves the restorer and the mirror servo unsettled, so the ss_cold figures are not results (`zin`
-reads 0 ohm there for that reason). The design note on the operating point at ss_cold records
-what was tried, and `signoff/pending` lists every row that fails there. The ramp row is met at
-tt and ss_hot on this design (the threshold stands 9.54 mV and 8.21 mV above the highest output,
-against five sigma of 8.68 mV and 7.92 mV); the trim-ramp pedestal is cancelled by
-the pedestal block and what remains (0.4 mV to 0.5 mV) by the restorer. The jitter stretch row is out of reach with this
-shaping, as the plan expected.
+Every row of the specification is met at the four locked corners except `model`, which is not
+built yet. The jitter stretch row is out of reach with this shaping, as the plan expected. At
+ss_cold ngspice's own operating point of the whole channel fails, so every channel bench runs
+through `benches/continuation.py`, which seeds it from a DC sweep of the temperature out of 27 C
+(see the design note on the operating point at ss_cold).
+
+`make crossed` runs each block's shortest bench at six crossings of the specification's ranges
+that no locked corner combines, outside CI. Its record is the design note on crossed corners. At
+ff process and 85 C the timing baseline stands about 50 mV to 60 mV above `vref_t`, because the
+mirror's copy ratio is lost at idle there and the restorer runs out of range, and the case is
+listed in `signoff/pending`.
 
 The drawn core (DRC clean in the kit's KLayout deck and matched by Magic and netgen, both through
 `kiesipm_core`) measures 334.5 um x 162.2 um for `rgc`, 290.7 um x 303.0 um for `aux_amp` and
 334.5 um x 199.8 um for `mirror`, 0.21 mm2 in all. The planted layout fault (the energy copy drawn
-as two units) fails LVS.
+as two units) fails LVS, and the planted start-up fault fails `startup`.
 
 The plan estimates an energy dead time of about 4.5 us after a 100 pC event, set by the
 AC-coupling undershoot. The event benches keep their gaps to it, and it has not been measured on
-its own. Everything open is listed in `signoff/pending`.
+its own.
 
 ![channel bench at tt](doc/channel.png)
 
@@ -116,10 +119,11 @@ cut (schematic); it was not regenerated for this design.
 - The timing TIA is a single-stage amplifier with Cout = 9.6 pF and CT = 0.5 pF, chosen for SNR.
 - The energy TIA's RE is 18.4 kOhm with CE = 2.75 pF (tau_E 49 ns), for 9% of margin on the full
   scale at ss_hot.
-- The restorer's correction spans about -35 uA to +50 uA at the timing input, not a symmetric
-  50 uA, and its integrator runs at 20 nA with a loop time constant near 3 us.
+- The restorer's correction spans about -17 uA to +51 uA at the timing input at tt, not a
+  symmetric 50 uA. Its preamplifier has a gain near 15, and its integrator runs at 9 nA with
+  cascodes and a loop time constant near 3 us.
 - The pedestal block uses HV devices for its large-signal bypass and for a power-up bypass that
-  shorts the trim low-pass for about 12 us after vdd33 rises (see the design notes).
+  shorts the trim low-pass for about 25 us after vdd33 rises (see the design notes).
 - The drawn cells are simulated from Magic's extraction with their fingers gathered into the
   schematic's instances (`layout/fingers.py`); the design note on merged fingers gives why.
 - The top level holds three zero-volt sources as measurement points (the timing copy into its
@@ -144,8 +148,9 @@ make check
 (`.ci/run`) installs what it uses and runs `make check`, then prints `signoff/pending`.
 
 Other targets: `make layout` (the GDS of the core), `make extracted` (the netlists the benches
-simulate for the drawn cells), and `make crossed`, which runs each block's shortest bench at the
-crossings of the specification's ranges outside CI and writes them into the design notes.
+simulate for the drawn cells), `make crossed`, which runs each block's shortest bench at the
+crossings of the specification's ranges outside CI and writes them into the design notes, and
+`make spread`, which runs the restorer's correction over 30 mismatch seeds and writes its note.
 
 ## Sign-off
 
@@ -161,9 +166,9 @@ with its reason and best figure.
 |---|---|
 | `cells/` | the blocks and the top level |
 | `layout/` | one gdstk script a drawn cell, their shared PCell and via helpers, and the finger merge of the extraction |
-| `benches/` | one ngspice deck per row, the bench board, the sensor model and post scripts |
+| `benches/` | one ngspice deck per row, the bench board, the sensor model, post scripts and the continuation runner |
 | `design/` | the gm/ID sweep and its tables, block-level sizing scripts, the crossed-corner runner and the restorer's 30-seed run |
 | `kiesipm/` | measurement code used by the benches, and the ngspice runner for design scripts |
-| `tests/` | pytest cases of the measurement code, and the planted faults |
+| `tests/` | pytest cases of the measurement code and the continuation runner, and the planted faults |
 | `doc/` | the design review table and the design notes |
 | `signoff/` | the two sign-off configurations, their locked limits and the pending list |
