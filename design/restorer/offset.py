@@ -4,30 +4,39 @@ import pathlib
 import re
 import statistics
 import subprocess
+import sys
 
 ROOT = pathlib.Path(__file__).resolve().parents[2]
 NOTE = ROOT / "doc" / "notes" / "restorer-spread.md"
 SAMPLES = 30
-CORES = 3
+CORES = 2
 
 # RANGE AT TT
 # From the DC sweep of the restorer alone in the design note on the timing restorer.
 RANGE_UA = (-16.7, 51.4)
 DARK_UA = 5.0
 
-command = ["signoff", "sim", "signoff/kiesipm.toml", "trigger", "--corner", "tt", "--samples", str(SAMPLES),
-           "--out", "build/restorer_offset", "-j", str(CORES)]
-done = subprocess.run(command, cwd=ROOT, capture_output=True, text=True)
+OUT = ROOT / "build" / "restorer_offset"
+FIGURE = re.compile(r"^(restorer_ua|baseline_offset_mv|missed_pulses) = (\S+)$", re.MULTILINE)
+
+# RUN
+# The samples' figures are read from their own logs, since signoff sim prints only their range.
+# With --read, the logs of the last run are read again without simulating.
+if "--read" not in sys.argv:
+    command = ["signoff", "sim", "signoff/kiesipm.toml", "trigger", "--corner", "tt", "--samples", str(SAMPLES),
+               "--out", str(OUT), "-j", str(CORES)]
+    done = subprocess.run(command, cwd=ROOT, capture_output=True, text=True)
+    if done.returncode != 0:
+        raise SystemExit(f"signoff sim failed\n{done.stdout}\n{done.stderr}")
 current, offset, missed = [], [], []
-for line in done.stdout.splitlines():
-    if not line.startswith("trigger tt_sample"):
-        continue
-    figures = dict(re.findall(r"(\w+)=([-\d.eE+]+)", line))
+for sample in range(1, SAMPLES + 1):
+    log = OUT / "spec" / "trigger" / f"tt_sample_{sample}" / "run.log"
+    figures = dict(FIGURE.findall(log.read_text())) if log.exists() else {}
+    if len(figures) != 3:
+        raise SystemExit(f"sample {sample} gave no figures in {log}")
     current.append(float(figures["restorer_ua"]))
     offset.append(float(figures["baseline_offset_mv"]))
     missed.append(float(figures["missed_pulses"]))
-if len(current) != SAMPLES:
-    raise SystemExit(f"{len(current)} of {SAMPLES} samples gave figures\n{done.stdout}\n{done.stderr}")
 
 mean, sigma = statistics.mean(current), statistics.stdev(current)
 low, high = mean - 4 * sigma - DARK_UA, mean + 4 * sigma + DARK_UA

@@ -88,7 +88,10 @@ through `benches/continuation.py`, which seeds it from a DC sweep of the tempera
 that no locked corner combines, outside CI. Its record is the design note on crossed corners. At
 ff process and 85 C the timing baseline stands about 50 mV to 60 mV above `vref_t`, because the
 mirror's copy ratio is lost at idle there and the restorer runs out of range, and the case is
-listed in `signoff/pending`.
+listed in `signoff/pending`. `make spread` runs `trigger` on 30 mismatch seeds at tt: every seed
+held the baseline within 0.99 mV, but the restorer's correction has a sigma of 5.44 uA, and its
+four-sigma tail with 5 uA of dark current runs past the negative end of the restorer's range,
+which is also listed.
 
 The drawn core (DRC clean in the kit's KLayout deck and matched by Magic and netgen, both through
 `kiesipm_core`) measures 334.5 um x 162.2 um for `rgc`, 290.7 um x 303.0 um for `aux_amp` and

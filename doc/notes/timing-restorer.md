@@ -39,8 +39,13 @@ until the timing output sits at `vref_t` (schematic, extracted core). Positive i
 | fs, 85 C, 1.08 V, wcs | | +27.7 |
 | sf, 85 C, 1.08 V, wcs | | +12.2 |
 
-At the locked corners the need sits well inside the range, with room for the mismatch spread
-(`design/restorer/offset.py`) and 5 uA of dark current. At ff process and 85 C it does not. There
+At the locked corners the nominal need sits inside the range. Over 30 mismatch seeds at tt
+(`make spread`, the design note on the restorer's spread) the need has a sigma of 5.44 uA about
+a mean of 7.29 uA, mostly the match of the timing copy against Isub (two 600 uA paths). Four
+sigma and 5 uA of dark current either way then span -19.5 uA to +34.1 uA, past the negative end
+at tt (-16.7 uA) and further past it at ss_cold (-10.7 uA). Every one of the 30 seeds held the
+baseline within 0.99 mV, so only the tail is short. At ff process and 85 C the nominal need is
+out of range as well. There
 the timing copy carries 638 uA against 599 uA of Isub (ff, 85 C, 1.08 V, wcs), because the
 mirror's input falls to 0.24 V. The diode leg's bottom then sits at 0.235 V with its servo at the
 rail and its cascode in triode, while the copy's bottom sits at 0.305 V, so the copy ratio is
