@@ -148,8 +148,11 @@ plan, which gave cases 10 to 18. Cases 19 and 20 were met while closing the corn
        passives the timing baseline sits at 929 mV, all 100 fC pulses are missed, SNR reads
        15.6 dB and INL 0.88%. At sf, 85 C, low supplies, ``full_scale`` is 494 mV.
      - fails ``trigger``, ``snr``, ``full_scale`` off the locked corners
-     - The ``restorer`` covers the systematic shift, and the energy gain is raised (case 17).
-     - ``make crossed`` and its record in the design notes (written, not run yet)
+     - The ``restorer`` covers the systematic shift at the other crossings, and the energy gain
+       is raised (case 17). ``snr`` reads 20.5 dB and ``inl`` 0.85% at ff, 85 C, low supplies.
+     - ``make crossed`` and its record in the design notes. On this design the ff and fs
+       crossings at 85 C still put the baseline above ``vref_t`` (the restorer's range ends),
+       with every pulse counted; listed in the pending list
    * - 19
      - The whole channel's operating point at ss_cold. Gmin and source stepping both fail, and
        ngspice's transient fallback leaves the restorer and the mirror servo unsettled, so every

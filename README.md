@@ -86,9 +86,12 @@ through `benches/continuation.py`, which seeds it from a DC sweep of the tempera
 
 `make crossed` runs each block's shortest bench at six crossings of the specification's ranges
 that no locked corner combines, outside CI. Its record is the design note on crossed corners. At
-ff process and 85 C the timing baseline stands about 50 mV to 60 mV above `vref_t`, because the
-mirror's copy ratio is lost at idle there and the restorer runs out of range, and the case is
-listed in `signoff/pending`. `make spread` runs `trigger` on 30 mismatch seeds at tt: every seed
+85 C with the fast NMOS corners (ff and fs, low supplies) the timing baseline stands 5 mV to
+62 mV above `vref_t` without mismatch, because the mirror's copy ratio is lost at idle there and
+the restorer runs out of range, although every pulse is counted. At ss process, -20 C and bcs
+passives `startup` failed until the pedestal's power-on delay was doubled. One mismatch seed at
+the sf crossing gave no figure, because the operating point at 27 C that starts the continuation
+failed. The open cases are listed in `signoff/pending`. `make spread` runs `trigger` on 30 mismatch seeds at tt: every seed
 held the baseline within 0.99 mV, but the restorer's correction has a sigma of 5.44 uA, and its
 four-sigma tail with 5 uA of dark current runs past the negative end of the restorer's range,
 which is also listed.
