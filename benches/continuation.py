@@ -59,6 +59,7 @@ def main():
     # The board's TDC loads are kit cells, which signoff gives a plain deck but not a command.
     cells = pathlib.Path(os.environ["PDK_ROOT"]) / STANDARD_CELLS
     title, circuit, control = split_deck((root / sys.argv[1]).read_text(), root)
+    includes = [f".include {header}", f".include {netlist}", f".include {cells}"]
 
     # CONTINUATION
     # The whole channel's own operating point fails at ss_cold, while a DC sweep of the temperature
@@ -71,8 +72,7 @@ def main():
         analysis = f"dc temp {START_TEMP:g} {temp:g} {step:g}"
     sweep = folder / "continuation.sp"
     sweep.write_text("\n".join([
-        title, f".include {header}", f".include {netlist}", f".include {cells}", *circuit,
-        ".control", analysis, "wrnodev continuation.ic", ".endc", ".end", ""]))
+        title, *includes, *circuit, ".control", analysis, "wrnodev continuation.ic", ".endc", ".end", ""]))
     _, failures = run(sweep, folder, "continuation.log")
     solution = folder / "continuation.ic"
     if failures or not solution.exists():
@@ -89,8 +89,7 @@ def main():
     # BENCH
     deck = folder / "run.sp"
     deck.write_text("\n".join([
-        title, f".include {header}", f".include {netlist}", f".include {cells}", ".include nodeset.spice", *circuit,
-        *control, ".end", ""]))
+        title, *includes, ".include nodeset.spice", *circuit, *control, ".end", ""]))
     output, failures = run(deck, folder, "run.log")
     sys.stdout.write(output)
     if failures:
