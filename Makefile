@@ -3,7 +3,7 @@ PYTHON := $(VENV)/bin/python3
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 
-.PHONY: setup layout extracted channel check test signoff crossed spread gmid decks clean
+.PHONY: setup layout extracted model channel check test signoff crossed spread tot-curve sensor-range datasheet gmid decks clean
 
 setup: $(VENV)/.done
 
@@ -28,6 +28,14 @@ extracted: layout
 	signoff extract layout/extract.toml $(DRAWN)
 	$(PYTHON) layout/fingers.py $(DRAWN)
 
+# MODEL
+# The channel's Verilog-A model, which the model bench fits and compares with the transistors.
+model: build/model/kiesipm.osdi
+
+build/model/kiesipm.osdi: model/kiesipm.va
+	mkdir -p build/model
+	openvaf $< -o $@
+
 # MAIN JOB
 channel: setup extracted
 	signoff sim signoff/kiesipm.toml channel --corner tt
@@ -39,7 +47,7 @@ check: test signoff
 test: setup
 	$(PYTHON) -m pytest -q tests
 
-signoff: setup extracted
+signoff: setup extracted model
 	@for config in $(CONFIGS); do signoff run $$config || exit 1; done
 
 # CROSSED CORNERS
@@ -49,6 +57,25 @@ crossed: setup extracted
 
 spread: setup extracted
 	$(PYTHON) design/restorer/offset.py
+
+# MODEL RECORDS
+# Outside CI: the model's ToT curve, fine-step INL and dead time at each corner, fitted there.
+tot-curve: setup extracted model
+	$(PYTHON) design/model/tot_curve.py
+
+# Outside CI: the regulation loop's phase margin against sensor capacitance at each corner.
+sensor-range: setup extracted
+	$(PYTHON) design/input/sensor_range.py
+
+# DATASHEET
+# The table of figures and the plots, from the sign-off run in build/signoff; RUN names that run.
+RUN ?= signoff run of the working tree
+datasheet: setup
+	$(PYTHON) doc/figures.py build/signoff "$(RUN)"
+	$(PYTHON) doc/plots/zin.py build/signoff/kiesipm doc/zin.png
+	$(PYTHON) doc/plots/inl.py build/signoff/kiesipm doc/inl.png
+	$(PYTHON) doc/plots/timing.py build/signoff/kiesipm doc/timing.png
+	$(PYTHON) doc/plots/tot.py doc/tot-curve.csv doc/tot.png
 
 # GENERATED FILES
 gmid: setup

@@ -48,18 +48,13 @@ def run(deck, folder, log_name):
     return output, failures
 
 
-def main():
-    if len(sys.argv) < 2:
-        raise SystemExit("usage: continuation.py DECK [POST COMMAND]")
-    root = pathlib.Path.cwd()
-    folder = pathlib.Path(os.environ["SIGNOFF_DIR"])
-    header = os.environ["SIGNOFF_HEADER"]
-    netlist = os.environ["SIGNOFF_NETLIST"]
-    temp = float(os.environ["SIGNOFF_TEMP"])
+def standard_cells():
     # The board's TDC loads are kit cells, which signoff gives a plain deck but not a command.
-    cells = pathlib.Path(os.environ["PDK_ROOT"]) / STANDARD_CELLS
-    title, circuit, control = split_deck((root / sys.argv[1]).read_text(), root)
-    includes = [f".include {header}", f".include {netlist}", f".include {cells}"]
+    return pathlib.Path(os.environ["PDK_ROOT"]) / STANDARD_CELLS
+
+
+def seed(folder, title, includes, circuit, temp):
+    """Run the temperature continuation of a circuit and write its end point as nodesets."""
 
     # CONTINUATION
     # The whole channel's own operating point fails at ss_cold, while a DC sweep of the temperature
@@ -84,12 +79,26 @@ def main():
                 if line.startswith(".ic ")]
     if not nodesets:
         raise SystemExit("the continuation wrote no node voltages")
-    (folder / "nodeset.spice").write_text("\n".join(nodesets) + "\n")
+    path = folder / "nodeset.spice"
+    path.write_text("\n".join(nodesets) + "\n")
+    return path
+
+
+def main():
+    if len(sys.argv) < 2:
+        raise SystemExit("usage: continuation.py DECK [POST COMMAND]")
+    root = pathlib.Path.cwd()
+    folder = pathlib.Path(os.environ["SIGNOFF_DIR"])
+    temp = float(os.environ["SIGNOFF_TEMP"])
+    title, circuit, control = split_deck((root / sys.argv[1]).read_text(), root)
+    includes = [f".include {os.environ['SIGNOFF_HEADER']}", f".include {os.environ['SIGNOFF_NETLIST']}",
+                f".include {standard_cells()}"]
+    nodeset = seed(folder, title, includes, circuit, temp)
 
     # BENCH
     deck = folder / "run.sp"
     deck.write_text("\n".join([
-        title, *includes, ".include nodeset.spice", *circuit, *control, ".end", ""]))
+        title, *includes, f".include {nodeset.name}", *circuit, *control, ".end", ""]))
     output, failures = run(deck, folder, "run.log")
     sys.stdout.write(output)
     if failures:

@@ -25,7 +25,7 @@ op
 let restorer_ua = (@n.xdut.xrestorer.xmfix.nsg13_lv_pmos[ids] - @n.xdut.xrestorer.xmo.nsg13_lv_nmos[ids]) * 1e6
 print restorer_ua
 
-save v(xdut.tout) v(out_t) v(vdd12)
+save v(xdut.tout) v(out_t)
 
 * THRESHOLD
 tran 0.5n 2.5u
@@ -46,37 +46,6 @@ alter vth_t_src dc = $&threshold
 * PULSES
 * The probe pulse at 1 us falls before the record starts at 2.5 us.
 tran 0.5n 13u 2.5u
-let n = length(time)
-let half = v(vdd12)[0] / 2
-let high = v(out_t) gt half
-let rises = (high[1,n-1] - high[0,n-2]) gt 0.5
-let moments = time[1,n-1]
-let total = floor(mean(rises) * length(rises) + 0.5)
-let seen = 0
-let missed = 0
-let extra = 0
-let k = 0
-while k < 10
-  let start = 3e-6 + k * 1e-6
-  let inside = (moments ge start) and (moments lt start + 1e-6)
-  let count = floor(mean(rises * inside) * length(rises) + 0.5)
-  let seen = seen + count
-  if count < 0.5
-    let missed = missed + 1
-  end
-  if count > 1.5
-    let extra = extra + count - 1
-  end
-  let k = k + 1
-end
-let extra_pulses = extra + total - seen
-
-* A record that starts or ends high is truncated and cannot be counted.
-if high[0] > 0.5 or high[n-1] > 0.5
-  let missed = 10
-end
-let missed_pulses = missed + extra_pulses
-let fired_pulses = total
-print missed_pulses extra_pulses fired_pulses
+wrdata pulses.txt v(out_t)
 .endc
 .end

@@ -40,25 +40,15 @@ Xw_drain drain vss cparasitic c=60f
 
 .control
 save in i(vprobe_in)
-set worst = 0
-let count = 0
+set index = 0
 foreach trim 1.70 1.95 2.20
   alter vtrim_src dc = $trim
   ac dec 50 1meg 25meg
-  let zin = mag(v(in) / i(vprobe_in))
-  let peak = vecmax(zin)
-  echo trim $trim V: worst $&peak ohm
-  if peak > $worst
-    set worst = $&peak
-  end
-  let const.count = const.count + 1
+  let zre = real(v(in) / i(vprobe_in))
+  let zim = imag(v(in) / i(vprobe_in))
+  wrdata zin_{$index}.txt zre zim
+  let next = $index + 1
+  set index = "$&next"
 end
-
-if const.count < 3
-  let zin_max_ohm = 1e6
-else
-  let zin_max_ohm = $worst
-end
-print zin_max_ohm
 .endc
 .end

@@ -93,6 +93,7 @@ def pulses(time, signal, threshold):
     """(rise, fall) times where the signal goes above the threshold and back, linearly interpolated."""
     time, signal = _arrays(time, signal, least=2)
     _increasing(time)
+    _finite([threshold])
     if signal[0] > threshold:
         raise ValueError("record starts above the threshold")
     if signal[-1] > threshold:
@@ -106,6 +107,43 @@ def pulses(time, signal, threshold):
         fraction = (threshold - before) / (after - before)
         crossings.append(float(time[index - 1] + fraction * (time[index] - time[index - 1])))
     return list(zip(crossings[0::2], crossings[1::2]))
+
+
+def fires(time, signal, threshold):
+    """Rise times of a comparator record that may start or end above the threshold.
+
+    A record that starts above the threshold fires at its first sample; one that ends above it
+    keeps the rise of its last pulse.
+    """
+    time, signal = _arrays(time, signal, least=2)
+    _increasing(time)
+
+    # Both ends get one more sample at the threshold, which is not above it, so pulses sees a
+    # record that starts and ends low.
+    padded_time = numpy.concatenate([[2 * time[0] - time[1]], time, [2 * time[-1] - time[-2]]])
+    padded = numpy.concatenate([[threshold], signal, [threshold]])
+    return [max(rise, float(time[0])) for rise, _ in pulses(padded_time, padded, threshold)]
+
+
+def window_errors(rises, starts, width):
+    """Missed and extra rises where each window from a start to start + width wants one rise.
+
+    A window without a rise is missed. Every rise beyond the first in a window is extra, and so
+    is every rise in no window.
+    """
+    rises = _arrays(rises)[0]
+    starts = _arrays(starts, least=1)[0]
+    _increasing(starts)
+    if not width > 0:
+        raise ValueError("the window is empty")
+    # Starts on a regular grid can fall short of the width by rounding, which is no overlap.
+    if numpy.any(numpy.diff(starts) < width * (1 - 1e-9)):
+        raise ValueError("the windows overlap")
+
+    counts = [int(numpy.sum((rises >= start) & (rises < start + width))) for start in starts]
+    missed = counts.count(0)
+    extra = sum(count - 1 for count in counts if count > 1) + len(rises) - sum(counts)
+    return missed, extra
 
 
 def level(time, signal, start, stop):

@@ -1,11 +1,14 @@
 import math
+import os
 import pathlib
+import subprocess
 import sys
 
 import numpy
 import pytest
 
-sys.path.insert(0, str(pathlib.Path(__file__).resolve().parents[1]))
+ROOT = pathlib.Path(__file__).resolve().parents[1]
+sys.path.insert(0, str(ROOT))
 
 from kiesipm import measure  # noqa: E402
 
@@ -49,6 +52,34 @@ def test_read_columns_rejects(tmp_path, lines):
     path = write(tmp_path / "bad.txt", lines)
     with pytest.raises(ValueError):
         measure.read_columns(path, 2)
+
+
+def test_read_columns_impedance_file(tmp_path):
+    path = write(tmp_path / "zin_0.txt", [" 1.0e+06  9.5  1.0e+06 -2.5", " 2.0e+06  9.0  2.0e+06  1.5"])
+    freq, real, imag = measure.read_columns(path, 2)
+    assert freq.tolist() == [1e6, 2e6]
+    assert real.tolist() == [9.5, 9.0]
+    assert imag.tolist() == [-2.5, 1.5]
+
+
+def test_read_columns_truncated_last_row(tmp_path):
+    path = write(tmp_path / "cut.txt", [" 0.0  0.1", " 1e-9  0.2", " 2e-9"])
+    with pytest.raises(ValueError):
+        measure.read_columns(path, 1)
+
+
+def test_read_columns_rejects_wrong_vector_count(tmp_path):
+    path = write(tmp_path / "two.txt", ["0 1 0 2", "1 2 1 3"])
+    with pytest.raises(ValueError):
+        measure.read_columns(path, 1)
+    with pytest.raises(ValueError):
+        measure.read_columns(path, 3)
+
+
+def test_read_columns_rejects_a_header(tmp_path):
+    path = write(tmp_path / "named.txt", ["time v(out_t)", "0 0", "1 1.2"])
+    with pytest.raises(ValueError):
+        measure.read_columns(path, 1)
 
 
 def test_read_columns_missing_file(tmp_path):
@@ -134,6 +165,40 @@ def test_zin_ignores_points_outside_band():
     assert measure.zin_max(freq, real, imag, 1e6, 1e7) == pytest.approx(5.0)
 
 
+def test_zin_parallel_rlc_peaks_at_resonance():
+    # 50 ohm, 1 uH and 1 nF in parallel resonate at 5.03 MHz, where |Z| is the resistor alone.
+    resistance, inductance, capacitance = 50.0, 1e-6, 1e-9
+    resonance = 1 / (2 * math.pi * math.sqrt(inductance * capacitance))
+    freq = numpy.sort(numpy.append(numpy.logspace(6, 8, 201), resonance))
+    omega = 2 * math.pi * freq
+    impedance = 1 / (1 / resistance + 1 / (1j * omega * inductance) + 1j * omega * capacitance)
+    assert measure.zin_max(freq, impedance.real, impedance.imag, 1e6, 25e6) == pytest.approx(50.0, rel=1e-9)
+    assert measure.zin_max(freq, impedance.real, impedance.imag, 10e6, 25e6) < 25.0
+
+
+@pytest.mark.parametrize("reverse", [False, True])
+def test_zin_worst_in_either_order(reverse):
+    freq = numpy.array([1e6, 2e6, 5e6, 10e6, 25e6])
+    real = numpy.array([3.0, 4.0, 6.0, 8.0, 12.0])
+    if reverse:
+        real = real[::-1]
+    assert measure.zin_max(freq, real, numpy.zeros(5), 1e6, 25e6) == pytest.approx(12.0)
+
+
+def test_zin_sign_of_the_reactance():
+    freq = numpy.array([1e6, 1e7])
+    real = numpy.array([6.0, 6.0])
+    imag = numpy.array([-8.0, 4.0])
+    assert measure.zin_max(freq, real, imag, 1e6, 1e7) == pytest.approx(10.0)
+    assert measure.zin_max(freq, real, -imag, 1e6, 1e7) == pytest.approx(10.0)
+
+
+def test_zin_interpolates_band_edges():
+    # |Z| rises from 0 to 10 ohm over the grid, so the band's top edge at 5 MHz reads 5 ohm.
+    freq = numpy.array([0.0, 10e6])
+    assert measure.zin_max(freq, numpy.array([0.0, 10.0]), numpy.zeros(2), 2e6, 5e6) == pytest.approx(5.0)
+
+
 @pytest.mark.parametrize("low, high", [(1e6, 2e8), (1e4, 1e7), (1e7, 1e6)])
 def test_zin_rejects_uncovered_band(low, high):
     freq = numpy.array([1e5, 1e6, 1e7, 1e8])
@@ -173,6 +238,112 @@ def test_pulses_none():
 def test_pulses_rejects(time, signal):
     with pytest.raises(ValueError):
         measure.pulses(time, signal, 0.5)
+
+
+def test_pulses_threshold_on_a_sample():
+    # A sample at the threshold is not above it, so the rise leaves from it and the fall ends on it.
+    assert measure.pulses([0, 1, 2, 3, 4], [0, 0.5, 1, 0.5, 0], 0.5) == [pytest.approx((1.0, 3.0))]
+
+
+def test_pulses_slow_rise_fast_fall():
+    time = [0, 1, 2, 3, 4, 5, 6]
+    signal = [0, 0.2, 0.4, 0.6, 0.8, 1.0, 0]
+    rise, fall = measure.pulses(time, signal, 0.5)[0]
+    assert rise == pytest.approx(2.5)
+    assert fall == pytest.approx(5.5)
+
+
+def test_pulses_refuses_a_low_going_pulse():
+    # Read with its edges swapped, it would be a pulse from 0.33 to 2.67.
+    with pytest.raises(ValueError):
+        measure.pulses([0, 1, 2, 3], [0.4, 0.1, 0.1, 0.4], 0.3)
+
+
+def test_pulses_rejects_a_garbled_threshold():
+    with pytest.raises(ValueError):
+        measure.pulses([0, 1, 2], [0, 1, 0], math.nan)
+
+
+# FIRES
+
+def test_fires_of_a_clean_record_are_the_rises():
+    time = [0, 1, 2, 3, 4, 5, 6, 7]
+    signal = [0, 1, 1, 0, 0, 1, 0, 0]
+    assert measure.fires(time, signal, 0.5) == pytest.approx([0.5, 4.5])
+
+
+def test_fires_record_starting_high():
+    time = [1, 2, 3, 4, 5, 6]
+    signal = [1, 1, 0, 0, 1, 0]
+    assert measure.fires(time, signal, 0.5) == pytest.approx([1.0, 4.5])
+
+
+def test_fires_record_ending_high():
+    time = [0, 1, 2, 3, 4, 5]
+    signal = [0, 1, 0, 0, 0, 1]
+    assert measure.fires(time, signal, 0.5) == pytest.approx([0.5, 4.5])
+
+
+def test_fires_record_high_throughout():
+    assert measure.fires([2, 3, 4], [1, 1, 1], 0.5) == [2.0]
+
+
+def test_fires_none():
+    assert measure.fires([0, 1, 2], [0, 0.4, 0], 0.5) == []
+
+
+@pytest.mark.parametrize("time, signal, threshold", [
+    ([0], [1], 0.5),
+    ([0, 1, 2], [0, 1], 0.5),
+    ([0, 2, 1], [0, 1, 0], 0.5),
+    ([0, 1, 2], [0, math.nan, 0], 0.5),
+    ([0, 1, 2], [0, 1, 0], math.nan),
+])
+def test_fires_rejects(time, signal, threshold):
+    with pytest.raises(ValueError):
+        measure.fires(time, signal, threshold)
+
+
+# WINDOWS
+
+STARTS = [3e-6 + index * 1e-6 for index in range(10)]
+RISES = [start + 20e-9 for start in STARTS]
+
+
+def test_windows_clean_train():
+    assert measure.window_errors(RISES, STARTS, 1e-6) == (0, 0)
+
+
+@pytest.mark.parametrize("rises, missed, extra", [
+    (RISES[:4] + RISES[5:], 1, 0),
+    (RISES + [RISES[4] + 0.5e-6], 0, 1),
+    (RISES + [2e-6], 0, 1),
+    (RISES + [13.5e-6], 0, 1),
+    (RISES[:4] + [RISES[4] + 1e-6] + RISES[5:], 1, 1),
+    (RISES[:9] + [STARTS[9] + 1e-6], 1, 1),
+    ([RISES[0] - 20e-9] + RISES[1:], 0, 0),
+    ([], 10, 0),
+])
+def test_windows_count_each_fault(rises, missed, extra):
+    assert measure.window_errors(sorted(rises), STARTS, 1e-6) == (missed, extra)
+
+
+def test_windows_rise_on_a_boundary_belongs_to_the_later_window():
+    assert measure.window_errors([1.0, 2.0], [0.0, 1.0], 1.0) == (1, 1)
+    assert measure.window_errors([0.5, 1.0], [0.0, 1.0], 1.0) == (0, 0)
+
+
+@pytest.mark.parametrize("rises, starts, width", [
+    ([1.0], [0.0, 0.5], 1.0),
+    ([1.0], [1.0, 0.0], 0.5),
+    ([1.0], [0.0], 0.0),
+    ([1.0], [0.0], math.nan),
+    ([math.nan], [0.0], 1.0),
+    ([1.0], [], 1.0),
+])
+def test_windows_rejects(rises, starts, width):
+    with pytest.raises(ValueError):
+        measure.window_errors(rises, starts, width)
 
 
 # EVENT MATCHING
@@ -238,3 +409,156 @@ def test_level_rejects_a_garbled_record():
         measure.level([0, 1, 2], [0.7, float("nan"), 0.7], 0, 3)
     with pytest.raises(ValueError):
         measure.level([0, 2, 1], [0.7, 0.7, 0.7], 0, 3)
+
+
+# POST SCRIPTS
+
+VDD = 1.2
+
+
+def post(script, folder):
+    environment = {**os.environ, "SIGNOFF_DIR": str(folder), "SIGNOFF_VDD": str(VDD)}
+    return subprocess.run([sys.executable, str(ROOT / "benches" / "post" / script)], cwd=ROOT,
+                          env=environment, capture_output=True, text=True)
+
+
+def figures(output):
+    found = {}
+    for line in output.splitlines():
+        if " = " in line and not line.startswith("#"):
+            name, value = line.split(" = ")
+            assert name not in found
+            found[name] = float(value)
+    return found
+
+
+def write_record(path, time, *signals):
+    rows = []
+    for index, moment in enumerate(time):
+        rows.append("".join(f" {moment:.10e} {signal[index]:.10e}" for signal in signals))
+    write(path, rows)
+
+
+def comparator(time, rises, width=50e-9):
+    signal = numpy.zeros_like(time)
+    for rise in rises:
+        signal[(time >= rise) & (time < rise + width)] = VDD
+    return signal
+
+
+TRIGGER_TIME = numpy.arange(2.5e-6, 13e-6, 1e-9)
+
+
+@pytest.mark.parametrize("rises, missed, extra", [
+    (RISES, 0, 0),
+    (RISES[:3] + RISES[4:], 1, 0),
+    (RISES + [RISES[6] + 0.4e-6], 0, 1),
+    (RISES[:3] + [RISES[3] + 1.5e-6] + RISES[4:], 1, 1),
+])
+def test_trigger_post(tmp_path, rises, missed, extra):
+    write_record(tmp_path / "pulses.txt", TRIGGER_TIME, comparator(TRIGGER_TIME, sorted(rises)))
+    done = post("trigger.py", tmp_path)
+    assert done.returncode == 0, done.stderr
+    assert figures(done.stdout) == {"missed_pulses": missed + extra, "extra_pulses": extra, "fired_pulses": len(rises)}
+
+
+@pytest.mark.parametrize("rises", [[2.5e-6] + RISES, RISES + [12.99e-6]])
+def test_trigger_post_fails_on_a_record_high_at_an_end(tmp_path, rises):
+    write_record(tmp_path / "pulses.txt", TRIGGER_TIME, comparator(TRIGGER_TIME, rises))
+    assert post("trigger.py", tmp_path).returncode != 0
+
+
+def test_trigger_post_fails_without_a_record(tmp_path):
+    assert post("trigger.py", tmp_path).returncode != 0
+
+
+RAMP_TIME = numpy.arange(25e-6, 230e-6 + 1e-9, 20e-9)
+
+
+def ramp_run(folder, noise=("1.2", "1.2"), peaks_mv=(705.0, 706.0), rises=((), ()), stop=230e-6):
+    lines = ["Circuit: ramp"]
+    for index, inner, outer in ((0, "1.80", "1.7"), (1, "2.10", "2.2")):
+        if noise[index] is not None:
+            lines.append(f"ramp end {index} from {inner} V to {outer} V: noise {noise[index]} mV, "
+                         f"threshold 712.8 mV, baseline 702.8 mV")
+        time = RAMP_TIME[RAMP_TIME <= stop]
+        tout = numpy.full_like(time, 0.7028)
+        tout[len(time) // 2] = peaks_mv[index] * 1e-3
+        write_record(folder / f"ramp_{index}.txt", time, comparator(time, rises[index], 1e-6), tout)
+    write(folder / "run.log", lines)
+
+
+def test_ramp_post_clean(tmp_path):
+    ramp_run(tmp_path)
+    done = post("ramp.py", tmp_path)
+    assert done.returncode == 0, done.stderr
+    assert figures(done.stdout) == pytest.approx({
+        "false_fires": 0, "edge_fires": 0, "noise_fires": 0, "ramp_margin_mv": 6.8, "noise_mv": 1.2,
+        "threshold_mv": 712.8, "baseline_mv": 702.8, "residual_mv": 3.2})
+
+
+@pytest.mark.parametrize("settings, fires, edges", [
+    ({"rises": ((100e-6,), ())}, 1, 1),
+    ({"rises": ((), (25e-6, 200e-6))}, 2, 2),
+    ({"rises": ((), (229.5e-6,))}, 1, 1),
+    ({"noise": ("1.2", "1.3")}, 0, 0),
+    ({"noise": ("1.2", "1.4")}, 1, 0),
+    ({"noise": ("1.6", "1.2")}, 1, 0),
+    ({"peaks_mv": (712.0, 702.0)}, 1, 0),
+    ({"stop": 200e-6}, 200, 200),
+])
+def test_ramp_post_counts(tmp_path, settings, fires, edges):
+    ramp_run(tmp_path, **settings)
+    done = post("ramp.py", tmp_path)
+    assert done.returncode == 0, done.stderr
+    found = figures(done.stdout)
+    assert (found["false_fires"], found["edge_fires"]) == (fires, edges)
+    assert found["noise_fires"] == fires - edges
+
+
+def test_ramp_post_residual_of_the_higher_end(tmp_path):
+    ramp_run(tmp_path, peaks_mv=(703.3, 703.1))
+    found = figures(post("ramp.py", tmp_path).stdout)
+    assert found["residual_mv"] == pytest.approx(0.5)
+    assert found["ramp_margin_mv"] == pytest.approx(9.5)
+
+
+@pytest.mark.parametrize("noise", [(None, "1.2"), ("1.2", None), ("nan", "1.2"), ("1.2", "x")])
+def test_ramp_post_fails_on_a_missing_level(tmp_path, noise):
+    ramp_run(tmp_path, noise=noise)
+    assert post("ramp.py", tmp_path).returncode != 0
+
+
+def test_ramp_post_fails_without_a_record(tmp_path):
+    ramp_run(tmp_path)
+    (tmp_path / "ramp_1.txt").unlink()
+    assert post("ramp.py", tmp_path).returncode != 0
+
+
+def zin_run(folder, resistances):
+    freq = numpy.logspace(5, 8, 151)
+    for index, resistance in enumerate(resistances):
+        imag = -1 / (2 * math.pi * freq * 1e-9)
+        write_record(folder / f"zin_{index}.txt", freq, numpy.full_like(freq, resistance), imag)
+
+
+@pytest.mark.parametrize("resistances", [(10.0, 20.0, 30.0), (30.0, 20.0, 10.0), (10.0, 30.0, 20.0)])
+def test_zin_post_worst_trim(tmp_path, resistances):
+    zin_run(tmp_path, resistances)
+    done = post("zin.py", tmp_path)
+    assert done.returncode == 0, done.stderr
+    expected = math.hypot(30.0, 1 / (2 * math.pi * 1e6 * 1e-9))
+    assert figures(done.stdout)["zin_max_ohm"] == pytest.approx(expected, abs=1e-4)
+    assert len([line for line in done.stdout.splitlines() if line.startswith("# trim ")]) == 3
+
+
+def test_zin_post_fails_on_a_missing_trim(tmp_path):
+    zin_run(tmp_path, (10.0, 20.0))
+    assert post("zin.py", tmp_path).returncode != 0
+
+
+def test_zin_post_fails_on_a_short_sweep(tmp_path):
+    zin_run(tmp_path, (10.0, 20.0, 30.0))
+    rows = (tmp_path / "zin_2.txt").read_text().splitlines()
+    write(tmp_path / "zin_2.txt", [row for row in rows if float(row.split()[0]) < 20e6])
+    assert post("zin.py", tmp_path).returncode != 0

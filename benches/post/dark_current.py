@@ -21,9 +21,7 @@ def main():
     for index, level in enumerate(LEVELS_UA):
         time, out_t = measure.read_columns(folder / f"dark_{index}", 1)
         fired = [rise for rise, _ in measure.pulses(time, out_t, vdd / 2)]
-        hit = [any(start <= rise < start + WINDOW_S for rise in fired) for start in PULSES_S]
-        extra = len(fired) - sum(hit)
-        missed = len(PULSES_S) - sum(hit)
+        missed, extra = measure.window_errors(fired, PULSES_S, WINDOW_S)
         print(f"# dark {level} uA: {len(fired)} pulses, {missed} missed, {extra} extra")
         errors += missed + extra
     print(f"errors = {errors}")

@@ -1,0 +1,130 @@
+#!/usr/bin/env python3
+"""Fit the Verilog-A model to the channel's block simulations and compare it with the transistors."""
+
+import math
+import os
+import pathlib
+import re
+import sys
+
+ROOT = pathlib.Path(__file__).resolve().parents[1]
+sys.path.insert(0, str(ROOT))
+sys.path.insert(0, str(ROOT / "benches"))
+
+import continuation  # noqa: E402
+from kiesipm import fit, measure  # noqa: E402
+
+CHARGES_PC = [1, 3, 10, 30, 100]
+OSDI = ROOT / "build" / "model" / "kiesipm.osdi"
+DECKS = ROOT / "benches" / "model"
+
+# A fit whose worst point misses by more than this is no model of the block.
+FIT_LIMIT = 0.25
+
+
+def simulate(folder, name, lines):
+    deck = folder / f"{name}.sp"
+    deck.write_text("\n".join(lines + [".end", ""]))
+    output, failures = continuation.run(deck, folder, f"{name}.log")
+    failures += [line for line in output.splitlines() if "unrecognized parameter" in line]
+    if failures:
+        print("\n".join(failures), file=sys.stderr)
+        raise SystemExit(f"{name} failed, see {name}.log")
+    return output
+
+
+def peaks(output, prefix):
+    values = {}
+    for charge, value in re.findall(rf"(?m)^{prefix}_(\d+)\s*=\s*(\S+)\s*$", output):
+        values[int(charge)] = float(value)
+    missing = [charge for charge in CHARGES_PC if charge not in values]
+    if missing:
+        raise SystemExit(f"no {prefix} for {missing} pC")
+    result = [values[charge] for charge in CHARGES_PC]
+    if not all(math.isfinite(value) and value > 0 for value in result):
+        raise SystemExit(f"{prefix} values not positive and finite: {result}")
+    return result
+
+
+def fitted(name, fit_function, *data):
+    try:
+        params, worst = fit_function(*data)
+    except ValueError as error:
+        raise SystemExit(f"the {name} fit failed: {error}")
+    print(f"fit_{name}_error_pct = {worst * 100:.2f}")
+    return params, worst
+
+
+def main():
+    folder = pathlib.Path(os.environ["SIGNOFF_DIR"])
+    temp = float(os.environ["SIGNOFF_TEMP"])
+    if not OSDI.is_file():
+        raise SystemExit(f"{OSDI} is missing; make model compiles it")
+    header = f".include {os.environ['SIGNOFF_HEADER']}"
+    netlist = f".include {os.environ['SIGNOFF_NETLIST']}"
+    cells = f".include {continuation.standard_cells()}"
+
+    # OPERATING POINT
+    title, circuit, control = continuation.split_deck((DECKS / "peaks.sp").read_text(), ROOT)
+    nodeset = continuation.seed(folder, title, [header, netlist, cells], circuit, temp)
+    seeded = [header, netlist, cells, f".include {nodeset.name}"]
+
+    # BLOCK SIMULATIONS
+    parts = continuation.split_deck((DECKS / "impedance.sp").read_text(), ROOT)
+    simulate(folder, "impedance", [parts[0], *seeded, *parts[1], *parts[2]])
+    parts = continuation.split_deck((DECKS / "tia.sp").read_text(), ROOT)
+    simulate(folder, "tia", [parts[0], header, netlist, *parts[1], *parts[2]])
+
+    # FITS
+    freq, zin_re, zin_im, zt_re, zt_im, ze_re, ze_im = measure.read_columns(folder / "impedance.txt", 6)
+    (r_in, l_loop, l_series), zin_worst = fitted("zin", fit.fit_impedance, freq, zin_re, zin_im)
+    (gain_t, tau_t1, tau_t2), timing_worst = fitted("timing", fit.fit_timing, freq, zt_re, zt_im)
+    (gain_e, tau_e, tau_m, tau_ac), energy_worst = fitted("energy", fit.fit_energy, freq, ze_re, ze_im)
+    current, rise = measure.read_columns(folder / "tia_timing.txt", 1)
+    _, swing_t, knee_t = fit.fit_clip(current, rise)
+    current, rise = measure.read_columns(folder / "tia_energy.txt", 1)
+    _, swing_e, knee_e = fit.fit_clip(current, rise)
+    params = {"r_in": r_in, "l_loop": l_loop, "l_series": l_series,
+              "gain_t": gain_t, "tau_t1": tau_t1, "tau_t2": tau_t2, "swing_t": swing_t, "knee_t": knee_t,
+              "gain_e": gain_e, "tau_e": tau_e, "tau_m": tau_m, "tau_ac": tau_ac,
+              "swing_e": swing_e, "knee_e": knee_e}
+    print(f"r_in_ohm = {r_in:.3f}")
+    print(f"l_loop_nh = {l_loop * 1e9:.1f}")
+    print(f"l_series_nh = {l_series * 1e9:.2f}")
+    print(f"gain_t_kohm = {gain_t / 1e3:.3f}")
+    print(f"tau_t1_ns = {tau_t1 * 1e9:.2f}")
+    print(f"tau_t2_ns = {tau_t2 * 1e9:.2f}")
+    print(f"swing_t_mv = {swing_t * 1e3:.1f}")
+    print(f"gain_e_ohm = {gain_e:.2f}")
+    print(f"tau_e_ns = {tau_e * 1e9:.2f}")
+    print(f"tau_m_ns = {tau_m * 1e9:.2f}")
+    print(f"tau_ac_us = {tau_ac * 1e6:.3f}")
+    print(f"swing_e_mv = {swing_e * 1e3:.1f}")
+    print(f"knee_e = {knee_e:.2f}")
+    poor = [name for name, worst in (("zin", zin_worst), ("timing", timing_worst), ("energy", energy_worst))
+            if worst > FIT_LIMIT]
+    if poor or not all(math.isfinite(value) and value > 0 for value in params.values()):
+        raise SystemExit(f"the fit of {', '.join(poor) or 'a parameter'} failed: {params}")
+    (folder / "model.spice").write_text(
+        ".model channel_model kiesipm " + " ".join(f"{name}={value:.6g}" for name, value in params.items()) + "\n")
+
+    # TRANSISTORS
+    output = simulate(folder, "peaks", [title, *seeded, *circuit, *control])
+    transistor = peaks(output, "transistor_peak")
+
+    # MODEL
+    parts = continuation.split_deck((DECKS / "behaviour.sp").read_text(), ROOT)
+    control = [parts[2][0], f"pre_osdi {OSDI}", *parts[2][1:]]
+    output = simulate(folder, "behaviour", [parts[0], header, ".include model.spice", *parts[1], *control])
+    model = peaks(output, "model_peak")
+
+    # AGREEMENT
+    errors = [abs(m / t - 1) * 100 for m, t in zip(model, transistor)]
+    for charge, t, m, e in zip(CHARGES_PC, transistor, model, errors):
+        print(f"# {charge} pC: transistors {t:.3f} mV, model {m:.3f} mV, {e:.2f}%")
+    print(f"full_scale_mv = {model[-1]:.2f}")
+    print(f"peak_error_pct = {max(errors):.3f}")
+
+
+if __name__ == "__main__":
+    main()

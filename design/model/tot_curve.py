@@ -1,0 +1,182 @@
+"""The model's ToT against charge, its fine-step INL and its energy dead time at each corner."""
+
+import concurrent.futures
+import csv
+import datetime
+import math
+import pathlib
+import re
+import subprocess
+import sys
+
+import numpy
+
+ROOT = pathlib.Path(__file__).resolve().parents[2]
+sys.path.insert(0, str(ROOT))
+
+from kiesipm import measure, ngspice  # noqa: E402
+
+BUILD = ROOT / "build" / "tot"
+OSDI = ROOT / "build" / "model" / "kiesipm.osdi"
+RECORD = ROOT / "doc" / "tot-curve.md"
+TABLE = ROOT / "doc" / "tot-curve.csv"
+CORNERS = ["tt", "ss_hot", "ss_cold", "ff_cold"]
+WORKERS = 2
+
+# CHARGES
+# Twenty steps a decade from 1 pC: the ToT curve from 0.5 pC to 300 pC, the INL from 1 pC to 100 pC.
+GRID_PC = [float(f"{10 ** (step / 20):.4g}") for step in range(-6, 50)]
+TOT_PC = [0.5] + GRID_PC[1:] + [300.0]
+INL_PC = [charge for charge in GRID_PC if 1 <= charge <= 100]
+DEAD_PC = [100, 300]
+START_S = 2e-6
+STOP_S = 16e-6
+
+# The output is back once it stays within 1% of the 100 pC peak, the INL limit, of its baseline.
+SETTLED = 0.01
+
+DECK = """tot: the Verilog-A model of the channel on the sensor
+.param vdd={vdd} vtrim=1.95 vth_t=0.75 vth_e={vth_e} charge_pc={charge}
+.include {root}/benches/sensor.spice
+.include {model}
+.option method=gear reltol=1e-5
+Vsup12 vdd12 0 {{vdd}}
+Vtrim_src vtrim 0 {{vtrim}}
+Vref_t_src vref_t 0 0.70
+Vref_e_src vref_e 0 0.30
+Vth_t_src vth_t 0 {{vth_t}}
+Vth_e_src vth_e 0 {{vth_e}}
+Vcathode cathode 0 0
+Xsensor anode cathode junction sipm
+Vprobe_in anode in 0
+Nchannel in vtrim vref_t vref_e vth_t vth_e out_t out_e tout eout vdd12 0 channel_model
+Xq cathode junction charge q={{charge_pc*1e-12}} t0={start}
+.control
+pre_osdi {osdi}
+save eout out_e
+tran 0.5n {stop} 0 0.5n
+wrdata energy.txt eout out_e
+.endc
+.end
+"""
+
+
+def fit(corner):
+    """Run the model bench at the corner; return its folder, with model.spice and its log."""
+    out = BUILD / f"signoff_{corner}"
+    done = subprocess.run(["signoff", "sim", "signoff/kiesipm.toml", "model", "--corner", corner,
+                           "--out", str(out), "-j", "1"], cwd=ROOT, capture_output=True, text=True)
+    (BUILD / f"signoff_{corner}.log").write_text(done.stdout + done.stderr)
+    folder = out / "spec" / "model" / corner
+    if done.returncode != 0 or not (folder / "model.spice").is_file():
+        raise RuntimeError(f"the model bench failed at {corner}, see build/tot/signoff_{corner}.log")
+    return folder
+
+
+def simulate(folder, corner, model, charge, vth_e):
+    vdd = ngspice.CORNERS[corner]["vdd"]
+    run = folder / f"q{charge:g}"
+    deck = DECK.format(vdd=vdd, vth_e=vth_e, charge=charge, root=ROOT, model=model, osdi=OSDI,
+                       start=START_S, stop=STOP_S)
+    ngspice.run(deck, run, name="tot", timeout=300)
+    time, eout, out_e = measure.read_columns(run / "energy.txt", 2)
+    baseline = measure.level(time, eout, START_S - 0.5e-6, START_S)
+    return time, eout - baseline, out_e, vdd
+
+
+def corner_record(corner):
+    folder = fit(corner)
+    log = (folder / "command.log").read_text()
+    bench = dict(re.findall(r"(?m)^(peak_error_pct|gain_e_ohm|tau_e_ns|tau_ac_us) = (\S+)$", log))
+    work = BUILD / corner
+    model = folder / "model.spice"
+
+    # THRESHOLD
+    # The baseline plus the 0.5 pC response, as on the transistors.
+    time, rise, _, _ = simulate(work, corner, model, 0.5, 1.2)
+    vth_e = 0.30 + float(numpy.max(rise))
+
+    rows, failures = [], []
+    for charge in sorted(set(TOT_PC + INL_PC)):
+        time, rise, out_e, vdd = simulate(work, corner, model, charge, vth_e)
+        try:
+            pulses = measure.pulses(time, out_e, vdd / 2)
+        except ValueError as error:
+            pulses, failures = [], failures + [f"{charge:g} pC: {error}"]
+        if len(pulses) > 1:
+            failures.append(f"{charge:g} pC: {len(pulses)} energy pulses")
+        tot = pulses[0][1] - pulses[0][0] if len(pulses) == 1 else 0.0
+        rows.append({"corner": corner, "charge_pc": charge, "peak_mv": float(numpy.max(rise)) * 1e3,
+                     "tot_ns": tot * 1e9, "pulses": len(pulses)})
+
+    # INL OVER FINE STEPS
+    peaks = {row["charge_pc"]: row["peak_mv"] for row in rows}
+    inl = measure.inl_percent(INL_PC, [peaks[charge] for charge in INL_PC])
+
+    # DEAD TIME
+    full_scale = peaks[100.0] * 1e-3
+    dead = {}
+    for charge in DEAD_PC:
+        time, rise, _, _ = simulate(work, corner, model, charge, vth_e)
+        outside = numpy.flatnonzero(numpy.abs(rise) > SETTLED * full_scale)
+        if len(outside) == 0 or outside[-1] == len(time) - 1:
+            failures.append(f"{charge} pC: the output is not back by {STOP_S * 1e6:g} us")
+            dead[charge] = math.nan
+        else:
+            dead[charge] = (time[outside[-1] + 1] - START_S) * 1e6
+    return {"corner": corner, "rows": rows, "inl_pct": inl, "full_scale_mv": full_scale * 1e3,
+            "vth_e_mv": vth_e * 1e3, "dead_us": dead, "failures": failures, "bench": bench}
+
+
+def write(records, commit):
+    with TABLE.open("w", newline="") as stream:
+        writer = csv.DictWriter(stream, ["corner", "charge_pc", "peak_mv", "tot_ns", "pulses"])
+        writer.writeheader()
+        for record in records:
+            writer.writerows(record["rows"])
+
+    lines = [
+        "# ToT curve of the model",
+        "",
+        f"Generated by `design/model/tot_curve.py` (`make tot-curve`) from commit {commit} on "
+        f"{datetime.date.today().isoformat()}. Every figure here is from the Verilog-A model, fitted at each "
+        "corner by the model bench (`signoff sim signoff/kiesipm.toml model`), whose transistor "
+        "comparison is quoted in the first table. The full curve is in `doc/tot-curve.csv`.",
+        "",
+        "The energy threshold is the baseline plus the model's own 0.5 pC response. The dead time runs from "
+        f"the event's start until the energy output stays within {SETTLED:.0%} of the 100 pC peak of its "
+        "baseline. The INL is taken over "
+        f"{len(INL_PC)} charges from 1 pC to 100 pC, twenty a decade.",
+        "",
+        "| corner | model bench peak error (%) | gain_e (ohm) | full scale (mV) | INL, fine steps (%) "
+        "| dead time after 100 pC (us) | after 300 pC (us) | ToT at 1 pC (ns) | at 100 pC (ns) | at 300 pC (ns) |",
+        "|---|---|---|---|---|---|---|---|---|---|",
+    ]
+    for record in records:
+        tot = {row["charge_pc"]: row["tot_ns"] for row in record["rows"]}
+        lines.append(
+            f"| {record['corner']} | {record['bench'].get('peak_error_pct', 'missing')} "
+            f"| {record['bench'].get('gain_e_ohm', 'missing')} | {record['full_scale_mv']:.1f} "
+            f"| {record['inl_pct']:.3f} | {record['dead_us'][100]:.2f} | {record['dead_us'][300]:.2f} "
+            f"| {tot[1.0]:.1f} | {tot[100.0]:.1f} | {tot[300.0]:.1f} |")
+    lines += ["", "## Failures", ""]
+    failures = [f"- {record['corner']}: {failure}" for record in records for failure in record["failures"]]
+    lines += failures or ["None: every charge above the threshold gave exactly one energy pulse, and the "
+                          "output was back within the record after 100 pC and 300 pC."]
+    RECORD.write_text("\n".join(lines) + "\n")
+
+
+def main():
+    if not OSDI.is_file():
+        raise SystemExit(f"{OSDI} is missing; make model compiles it")
+    BUILD.mkdir(parents=True, exist_ok=True)
+    commit = subprocess.run(["git", "rev-parse", "--short", "HEAD"], cwd=ROOT, capture_output=True,
+                            text=True).stdout.strip() or "unknown"
+    with concurrent.futures.ThreadPoolExecutor(WORKERS) as pool:
+        records = list(pool.map(corner_record, CORNERS))
+    write(records, commit)
+    print(RECORD.read_text())
+
+
+if __name__ == "__main__":
+    main()

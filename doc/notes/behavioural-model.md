@@ -1,0 +1,44 @@
+# Behavioural model
+
+`model/kiesipm.va` is the channel as OpenVAF compiles it, built from continuous-time pieces only.
+The pin current flows through the input impedance to `vtrim`, and each branch is a chain of
+first-order sections driven by that current:
+
+- Input impedance: `r_in` in parallel with `l_loop`, then `l_series`. Below a few megahertz the
+  aux amplifier's gain makes the input look like `l_loop` (about 280 nH at tt), the plateau
+  `r_in` (about 9.5 ohm) holds from 10 MHz to 30 MHz, and `l_series` carries the rise above it.
+- Timing branch: `gain_t` with poles `tau_t1` and `tau_t2`, limited to `swing_t` above `vref_t`.
+  The restorer is left out, because its loop is far slower than an event, so the model's baseline
+  sits at `vref_t`.
+- Energy branch: `gain_e` (the energy copy times RE) with poles `tau_e` (RE CE) and `tau_m`, the
+  AC coupling `tau_ac` as the difference between the shaped signal and its slow average, and the
+  TIA's static limit `swing_e` with its sharpness `knee_e`.
+- Discriminators: a state node that relaxes with `tau_comp` towards a tanh of the input against
+  the threshold, leaned by the state through the hysteresis, with a tanh width of an eighth of the
+  hysteresis so that the state is bistable.
+
+The model bench (`benches/model.py`) fits the parameters at its corner. One AC analysis of the
+whole channel gives Zin, the timing and the energy transimpedances from the pin current, and a DC
+sweep of both TIAs with their bias cell gives each output's limit. The bench then runs the
+transistors and the model at 1, 3, 10, 30 and 100 pC and prints the worst relative error of the
+energy peak.
+
+## What the model leaves out
+
+At 100 pC the transistors' peak falls 0.8% (tt) to 2.1% (ss_hot) below the model's, and the model
+bench's worst error is always that point. The energy TIA is linear to within 0.02% up to 0.73 V
+above `vref_e` in its DC sweep, and the energy copy follows the input current's peak with the same
+ratio at 1 pC and 100 pC (a transient of the input stage and mirror with both TIA inputs held, at
+tt), so the loss comes from the large-signal dynamics of the input stage, which the linear model
+does not carry. It is also the INL that the transistors show (0.21% to 0.26%), while the model's
+INL over fine steps is near zero. The model should therefore not be used to predict INL.
+
+## Fit stall under the RE fault
+
+With RE drawn a tenth as long (the planted fault), the energy fit first ran `tau_m` to zero and
+stopped with a 45% error, so the bench gave no figure. The two poles enter the response
+symmetrically, and the response has two nearly equal poles near 35 MHz, where a search started
+from 50 ns and 3 ns slides along the valley. The fit now starts from four points and refuses a
+parameter that has vanished, and the energy fit stops at 20 MHz, above which the mirror's excess
+phase is no part of the model. Under the fault the fit gives `gain_e` = 72 ohm against 696 ohm at
+tt, and both `full_scale` (141 mV) and `model_full_scale` (136 mV) fail.
