@@ -33,7 +33,6 @@ foreach charge 1 100
   let copy_min = vecmin(copy)
   let input_peak = vecmax(input)
   print copy_peak copy_min input_peak
-  wrdata copy_$charge.txt copy input
 end
 .endc
 .end

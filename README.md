@@ -138,8 +138,8 @@ cut (schematic); it was not regenerated for this design.
 
 ## Use
 
-Two commands do all the set-up on a fresh machine of this kind (ngspice, KLayout, Magic, netgen,
-the IHP PDK and `signoff` installed). The first draws and extracts the core and runs the main job,
+Two commands do all the set-up on a fresh machine of this kind (ngspice, OpenVAF, KLayout, Magic,
+netgen, the IHP PDK and `signoff` installed). The first draws and extracts the core and runs the main job,
 the channel bench at tt, and writes `build/channel.png`. The second runs the tests and the whole
 sign-off.
 
@@ -148,15 +148,25 @@ make channel
 make check
 ```
 
-`make check` runs pytest on the measurement code and `signoff run` on each configuration in
-`signoff/`: `kiesipm` (kind models, every row of the specification on the whole channel) and
+`make check` runs pytest on the measurement code, compiles the Verilog-A model and runs
+`signoff run` on each configuration in `signoff/`: `kiesipm` (kind models, every row of the specification on the whole channel) and
 `kiesipm_core` (kind analog, DRC, LVS and the input impedance of the drawn core alone). CI
 (`.ci/run`) installs what it uses and runs `make check`, then prints `signoff/pending`.
 
-Other targets: `make layout` (the GDS of the core), `make extracted` (the netlists the benches
-simulate for the drawn cells), `make crossed`, which runs each block's shortest bench at the
-crossings of the specification's ranges outside CI and writes them into the design notes, and
-`make spread`, which runs the restorer's correction over 30 mismatch seeds and writes its note.
+Other targets:
+
+| target | what it does |
+|---|---|
+| `make layout` | the GDS of the core |
+| `make extracted` | the netlists the benches simulate for the drawn cells |
+| `make model` | compiles `model/kiesipm.va` with OpenVAF |
+| `make crossed` | each block's shortest bench at the crossings of the specification's ranges, written into a design note |
+| `make spread` | the restorer's correction over 30 mismatch seeds, written into a design note |
+| `make tot-curve` | the model's ToT curve, fine-step INL and energy dead time at each corner, in `doc/tot-curve.md` |
+| `make sensor-range` | the regulation loop's phase margin against sensor capacitance, in a design note |
+| `make datasheet RUN="..."` | the datasheet's table of figures and its plots, from the sign-off run in `build/signoff` |
+
+The last four run outside CI, and their records name the commit that made them.
 
 ## Sign-off
 
@@ -172,9 +182,10 @@ with its reason and best figure.
 |---|---|
 | `cells/` | the blocks and the top level |
 | `layout/` | one gdstk script a drawn cell, their shared PCell and via helpers, and the finger merge of the extraction |
-| `benches/` | one ngspice deck per row, the bench board, the sensor model, post scripts and the continuation runner |
+| `benches/` | one ngspice deck per row, the bench board, the sensor model, post scripts, the continuation runner, and the model bench with its decks |
 | `design/` | the gm/ID sweep and its tables, block-level sizing scripts, the crossed-corner runner and the restorer's 30-seed run |
-| `kiesipm/` | measurement code used by the benches, and the ngspice runner for design scripts |
+| `model/` | the channel's Verilog-A model |
+| `kiesipm/` | measurement code used by the benches, the model's fits, and the ngspice runner for design scripts |
 | `tests/` | pytest cases of the measurement code and the continuation runner, and the planted faults |
-| `doc/` | the design review table and the design notes |
+| `doc/` | the datasheet, its plot scripts and plots, the ToT record, the design review table and the design notes |
 | `signoff/` | the two sign-off configurations, their locked limits and the pending list |

@@ -27,11 +27,13 @@ energy peak.
 
 At 100 pC the transistors' peak falls 0.8% (tt) to 2.1% (ss_hot) below the model's, and the model
 bench's worst error is always that point. The energy TIA is linear to within 0.02% up to 0.73 V
-above `vref_e` in its DC sweep, and the energy copy follows the input current's peak with the same
-ratio at 1 pC and 100 pC (a transient of the input stage and mirror with both TIA inputs held, at
-tt), so the loss comes from the large-signal dynamics of the input stage, which the linear model
-does not carry. It is also the INL that the transistors show (0.21% to 0.26%), while the model's
-INL over fine steps is near zero. The model should therefore not be used to predict INL.
+above `vref_e` in its DC sweep. In `design/model/copy.sp` (the input stage and mirror with both TIA
+inputs held, run once by hand at tt with the header and cells of a sign-off run) the energy copy
+follows the input current's peak with the same ratio, 1/26.1, at 1 pC and at 100 pC, but that peak
+is 21% above the linear one at 100 pC, so the input stage changes the pulse's shape at large
+charge. We take the loss to come from those large-signal dynamics of the input stage, which the
+linear model does not carry. The transistors' INL (0.21% to 0.26%) has the same origin, while the
+model's INL over fine steps is near zero, so the model must not be used to predict INL.
 
 ## Fit stall under the RE fault
 
