@@ -53,7 +53,8 @@ plan, which gave cases 10 to 18. Cases 19 and 20 were met while closing the corn
      - fails ``events_tt`` on a good circuit
      - Event gaps of 1 us + 1.5 us ln(Q/5 pC), dark pulses 0.5 us from events, and ``channel`` in
        rising charge order. The dead time goes into the datasheet.
-     - ``events_tt``, ``channel``
+     - ``events_tt``, ``channel``; the dead time on the model in ``make tot-curve`` (3.35 us after
+       100 pC at tt, 3.87 us at ss_hot), stated in the datasheet
    * - 6
      - SNR at 100 fC at ss_hot with a 1.7 mA aux amplifier. vn reaches 2.3 nV/rtHz and the shunt
        noise 19 pA/rtHz, so the SNR is 19.7 dB.

@@ -31,7 +31,7 @@ def main():
     axes[1].set_ylabel("V")
     axes[1].set_xlabel("time (us)")
     axes[1].legend(loc="upper right", fontsize=8)
-    axes[0].set_title("channel bench at tt: 100 fC, 1 pC, 10 pC, 100 pC (schematic)")
+    axes[0].set_title("channel bench at tt: 100 fC, 1 pC, 10 pC, 100 pC (extracted core)")
     figure.tight_layout()
     output.parent.mkdir(parents=True, exist_ok=True)
     figure.savefig(output, dpi=100)
