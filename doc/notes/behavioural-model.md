@@ -44,3 +44,11 @@ from 50 ns and 3 ns slides along the valley. The fit now starts from four points
 parameter that has vanished, and the energy fit stops at 20 MHz, above which the mirror's excess
 phase is no part of the model. Under the fault the fit gives `gain_e` = 72 ohm against 696 ohm at
 tt, and both `full_scale` (141 mV) and `model_full_scale` (136 mV) fail.
+
+## Timing branch
+
+No row compares the model's timing branch with the transistors. One run by hand at tt, with the
+parameters that the model bench fitted at 95b9106 and the timing threshold 9.85 mV above
+`vref_t` (the transistors' 50 fC step in the trigger bench), gave a 50 fC step of 9.70 mV with no
+timing pulse, one pulse for 100 fC (19.4 mV, rising 25 ns after the event starts) and one for
+1 pC (184 mV against the transistors' 191 mV in the channel bench, rising after 10 ns).
