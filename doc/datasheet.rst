@@ -198,8 +198,8 @@ vdd12      1.28
 total      15.06
 ========== ==========
 
-The 3.3 V share is the input stage. The aux amplifier draws 2.89 mA at tt (design note on the
-aux amplifier's noise), and IB and Isub take 0.6 mA each.
+The 3.3 V share is the input stage. The aux amplifier draws 2.89 mA at tt (schematic, design
+note on the aux amplifier's noise), and IB and Isub are 0.6 mA each by design.
 
 Layout
 ------
