@@ -48,12 +48,19 @@ def run(deck, folder, log_name):
     return output, failures
 
 
-def standard_cells():
+def includes(header=None, netlist=None):
+    """The corner's header, the cells and the kit's standard cells, as .include lines.
+
+    The header and netlist default to those that signoff names in the environment.
+    """
     # The board's TDC loads are kit cells, which signoff gives a plain deck but not a command.
-    return pathlib.Path(os.environ["PDK_ROOT"]) / STANDARD_CELLS
+    cells = pathlib.Path(os.environ["PDK_ROOT"]) / STANDARD_CELLS
+    header = header or os.environ["SIGNOFF_HEADER"]
+    netlist = netlist or os.environ["SIGNOFF_NETLIST"]
+    return [f".include {header}", f".include {netlist}", f".include {cells}"]
 
 
-def seed(folder, title, includes, circuit, temp):
+def seed(folder, title, include_lines, circuit, temp):
     """Run the temperature continuation of a circuit and write its end point as nodesets."""
 
     # CONTINUATION
@@ -67,7 +74,7 @@ def seed(folder, title, includes, circuit, temp):
         analysis = f"dc temp {START_TEMP:g} {temp:g} {step:g}"
     sweep = folder / "continuation.sp"
     sweep.write_text("\n".join([
-        title, *includes, *circuit, ".control", analysis, "wrnodev continuation.ic", ".endc", ".end", ""]))
+        title, *include_lines, *circuit, ".control", analysis, "wrnodev continuation.ic", ".endc", ".end", ""]))
     _, failures = run(sweep, folder, "continuation.log")
     solution = folder / "continuation.ic"
     if failures or not solution.exists():
@@ -91,14 +98,13 @@ def main():
     folder = pathlib.Path(os.environ["SIGNOFF_DIR"])
     temp = float(os.environ["SIGNOFF_TEMP"])
     title, circuit, control = split_deck((root / sys.argv[1]).read_text(), root)
-    includes = [f".include {os.environ['SIGNOFF_HEADER']}", f".include {os.environ['SIGNOFF_NETLIST']}",
-                f".include {standard_cells()}"]
-    nodeset = seed(folder, title, includes, circuit, temp)
+    lines = includes()
+    nodeset = seed(folder, title, lines, circuit, temp)
 
     # BENCH
     deck = folder / "run.sp"
     deck.write_text("\n".join([
-        title, *includes, f".include {nodeset.name}", *circuit, *control, ".end", ""]))
+        title, *lines, f".include {nodeset.name}", *circuit, *control, ".end", ""]))
     output, failures = run(deck, folder, "run.log")
     sys.stdout.write(output)
     if failures:

@@ -4,7 +4,6 @@
 import math
 import os
 import pathlib
-import re
 import sys
 
 ROOT = pathlib.Path(__file__).resolve().parents[1]
@@ -17,6 +16,16 @@ from kiesipm import fit, measure  # noqa: E402
 CHARGES_PC = [1, 3, 10, 30, 100]
 OSDI = ROOT / "build" / "model" / "kiesipm.osdi"
 DECKS = ROOT / "benches" / "model"
+
+# PRINTED PARAMETERS
+# Name, scale and decimals of each fitted parameter as the bench prints it.
+FIGURES = {
+    "r_in": ("r_in_ohm", 1, 3), "l_loop": ("l_loop_nh", 1e9, 1), "l_series": ("l_series_nh", 1e9, 2),
+    "gain_t": ("gain_t_kohm", 1e-3, 3), "tau_t1": ("tau_t1_ns", 1e9, 2), "tau_t2": ("tau_t2_ns", 1e9, 2),
+    "swing_t": ("swing_t_mv", 1e3, 1), "knee_t": ("knee_t", 1, 2),
+    "gain_e": ("gain_e_ohm", 1, 2), "tau_e": ("tau_e_ns", 1e9, 2), "tau_m": ("tau_m_ns", 1e9, 2),
+    "tau_ac": ("tau_ac_us", 1e6, 3), "swing_e": ("swing_e_mv", 1e3, 1), "knee_e": ("knee_e", 1, 2),
+}
 
 # A fit whose worst point misses by more than this is no model of the block.
 FIT_LIMIT = 0.25
@@ -33,17 +42,11 @@ def simulate(folder, name, lines):
     return output
 
 
-def peaks(output, prefix):
-    values = {}
-    for charge, value in re.findall(rf"(?m)^{prefix}_(\d+)\s*=\s*(\S+)\s*$", output):
-        values[int(charge)] = float(value)
-    missing = [charge for charge in CHARGES_PC if charge not in values]
-    if missing:
-        raise SystemExit(f"no {prefix} for {missing} pC")
-    result = [values[charge] for charge in CHARGES_PC]
-    if not all(math.isfinite(value) and value > 0 for value in result):
-        raise SystemExit(f"{prefix} values not positive and finite: {result}")
-    return result
+def peaks(output, prefix, name):
+    try:
+        return measure.echoed_peaks(output, CHARGES_PC, prefix, source=f"{name}.log")
+    except ValueError as error:
+        raise SystemExit(str(error))
 
 
 def fitted(name, fit_function, *data):
@@ -60,9 +63,7 @@ def main():
     temp = float(os.environ["SIGNOFF_TEMP"])
     if not OSDI.is_file():
         raise SystemExit(f"{OSDI} is missing; make model compiles it")
-    header = f".include {os.environ['SIGNOFF_HEADER']}"
-    netlist = f".include {os.environ['SIGNOFF_NETLIST']}"
-    cells = f".include {continuation.standard_cells()}"
+    header, netlist, cells = continuation.includes()
 
     # OPERATING POINT
     title, circuit, control = continuation.split_deck((DECKS / "peaks.sp").read_text(), ROOT)
@@ -88,19 +89,9 @@ def main():
               "gain_t": gain_t, "tau_t1": tau_t1, "tau_t2": tau_t2, "swing_t": swing_t, "knee_t": knee_t,
               "gain_e": gain_e, "tau_e": tau_e, "tau_m": tau_m, "tau_ac": tau_ac,
               "swing_e": swing_e, "knee_e": knee_e}
-    print(f"r_in_ohm = {r_in:.3f}")
-    print(f"l_loop_nh = {l_loop * 1e9:.1f}")
-    print(f"l_series_nh = {l_series * 1e9:.2f}")
-    print(f"gain_t_kohm = {gain_t / 1e3:.3f}")
-    print(f"tau_t1_ns = {tau_t1 * 1e9:.2f}")
-    print(f"tau_t2_ns = {tau_t2 * 1e9:.2f}")
-    print(f"swing_t_mv = {swing_t * 1e3:.1f}")
-    print(f"gain_e_ohm = {gain_e:.2f}")
-    print(f"tau_e_ns = {tau_e * 1e9:.2f}")
-    print(f"tau_m_ns = {tau_m * 1e9:.2f}")
-    print(f"tau_ac_us = {tau_ac * 1e6:.3f}")
-    print(f"swing_e_mv = {swing_e * 1e3:.1f}")
-    print(f"knee_e = {knee_e:.2f}")
+    for name, value in params.items():
+        label, scale, digits = FIGURES[name]
+        print(f"{label} = {value * scale:.{digits}f}")
     poor = [name for name, worst in (("zin", zin_worst), ("timing", timing_worst), ("energy", energy_worst))
             if worst > FIT_LIMIT]
     if poor or not all(math.isfinite(value) and value > 0 for value in params.values()):
@@ -110,13 +101,13 @@ def main():
 
     # TRANSISTORS
     output = simulate(folder, "peaks", [title, *seeded, *circuit, *control])
-    transistor = peaks(output, "transistor_peak")
+    transistor = peaks(output, "transistor_peak", "peaks")
 
     # MODEL
     parts = continuation.split_deck((DECKS / "behaviour.sp").read_text(), ROOT)
     control = [parts[2][0], f"pre_osdi {OSDI}", *parts[2][1:]]
     output = simulate(folder, "behaviour", [parts[0], header, ".include model.spice", *parts[1], *control])
-    model = peaks(output, "model_peak")
+    model = peaks(output, "model_peak", "behaviour")
 
     # AGREEMENT
     errors = [abs(m / t - 1) * 100 for m, t in zip(model, transistor)]

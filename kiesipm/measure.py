@@ -1,5 +1,6 @@
 import math
 import pathlib
+import re
 
 import numpy
 
@@ -61,8 +62,8 @@ def read_columns(path, count):
     return [axis] + [table[column] for column in range(1, 2 * count, 2)]
 
 
-def inl_percent(charges, peaks):
-    """Largest residual from a least-squares line, in percent of the peak at the largest charge."""
+def residuals_percent(charges, peaks):
+    """Residuals from a least-squares line, in percent of the peak at the largest charge."""
     charges, peaks = _arrays(charges, peaks, least=3)
 
     full_scale = peaks[numpy.argmax(charges)]
@@ -70,8 +71,66 @@ def inl_percent(charges, peaks):
         raise ValueError("full scale is not positive")
     matrix = numpy.column_stack([charges, numpy.ones_like(charges)])
     coefficients = numpy.linalg.lstsq(matrix, peaks, rcond=None)[0]
-    residuals = peaks - matrix @ coefficients
-    return float(numpy.max(numpy.abs(residuals)) / full_scale * 100)
+    return (peaks - matrix @ coefficients) / full_scale * 100
+
+
+def inl_percent(charges, peaks):
+    """Largest residual from a least-squares line, in percent of the peak at the largest charge."""
+    return float(numpy.max(numpy.abs(residuals_percent(charges, peaks))))
+
+
+def echoed_peaks(text, charges, prefix="peak", source="the log"):
+    """Values of the lines 'PREFIX_CHARGE = VALUE' that a deck echoes, in the order of charges.
+
+    Each charge must appear exactly once, with a positive and finite value.
+    """
+    pattern = re.compile(rf"^{prefix}_(\d+)\s*=\s*(\S+)$")
+    found = {}
+    for number, line in enumerate(text.splitlines(), start=1):
+        line = line.strip()
+        if not line.startswith(f"{prefix}_"):
+            continue
+        match = pattern.match(line)
+        if not match:
+            raise ValueError(f"{source}:{number}: unreadable {prefix} line")
+        charge = int(match.group(1))
+        try:
+            value = float(match.group(2))
+        except ValueError:
+            raise ValueError(f"{source}:{number}: not a number") from None
+        if not (math.isfinite(value) and value > 0):
+            raise ValueError(f"{source}:{number}: {prefix} {value} is not positive and finite")
+        if charge in found:
+            raise ValueError(f"{source}:{number}: second {prefix} for {charge} pC")
+        found[charge] = value
+
+    missing = [charge for charge in charges if charge not in found]
+    if missing:
+        raise ValueError(f"{source}: no {prefix} for {missing} pC")
+    return [found[charge] for charge in charges]
+
+
+def echoed_events(text, source="the log"):
+    """(start, charge) of each line 'event START CHARGE' that a deck echoes; at least one."""
+    pattern = re.compile(r"^event (\S+) (\S+)$")
+    events = []
+    for number, line in enumerate(text.splitlines(), start=1):
+        line = line.strip()
+        if not line.startswith("event "):
+            continue
+        match = pattern.match(line)
+        if not match:
+            raise ValueError(f"{source}:{number}: unreadable event line")
+        try:
+            start, charge = float(match.group(1)), float(match.group(2))
+        except ValueError:
+            raise ValueError(f"{source}:{number}: not a number") from None
+        if not (math.isfinite(start) and math.isfinite(charge)):
+            raise ValueError(f"{source}:{number}: not finite")
+        events.append((start, charge))
+    if not events:
+        raise ValueError(f"{source}: no events")
+    return events
 
 
 def zin_max(freq, real, imag, low, high):

@@ -89,6 +89,37 @@ def test_read_columns_missing_file(tmp_path):
 
 # INL
 
+CHARGES_PC = [1, 2, 5, 10, 20, 50, 100]
+
+
+def test_residuals_of_a_bow():
+    # BOW ORTHOGONAL TO THE LINE
+    # Zero sum and zero charge-weighted sum, so the fit keeps 5.8 mV/pC and 0.1 mV and leaves this bow.
+    charges = numpy.array(CHARGES_PC, dtype=float)
+    bow = numpy.array([-5.0, 0.0, 0.0, 5.5, 0.0, 0.0, -0.5])
+    assert bow.sum() == pytest.approx(0) and (charges * bow).sum() == pytest.approx(0)
+    peaks = 5.8 * charges + 0.1 + bow
+
+    residuals = measure.residuals_percent(charges * 1e-12, peaks)
+    assert residuals == pytest.approx(bow / peaks[-1] * 100, abs=1e-9)
+    assert numpy.max(numpy.abs(residuals)) == pytest.approx(measure.inl_percent(charges * 1e-12, peaks), abs=1e-12)
+
+
+def test_residuals_of_three_points():
+    residuals = measure.residuals_percent([1e-12, 2e-12, 3e-12], [10.0, 12.0, 10.0])
+    assert residuals == pytest.approx([-20 / 3, 40 / 3, -20 / 3], abs=1e-9)
+
+
+def test_residuals_of_a_line():
+    charges = numpy.array(CHARGES_PC) * 1e-12
+    assert measure.residuals_percent(charges, 5.8e12 * charges + 0.02) == pytest.approx(numpy.zeros(7), abs=1e-9)
+
+
+def test_residuals_need_every_peak():
+    with pytest.raises(ValueError):
+        measure.residuals_percent([1e-12, 2e-12, 5e-12], [5.8, 11.6])
+
+
 def test_inl_bowed_curve():
     charges = [1, 2, 5, 10, 20, 50, 100]
     peaks = [5.0 * q - 0.004 * q * q for q in charges]

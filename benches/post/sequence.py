@@ -3,7 +3,6 @@
 
 import os
 import pathlib
-import re
 import sys
 
 sys.path.insert(0, str(pathlib.Path(__file__).resolve().parents[2]))
@@ -19,10 +18,11 @@ def main():
     folder = pathlib.Path(os.environ["SIGNOFF_DIR"])
     vdd = float(os.environ["SIGNOFF_VDD"])
     log = (folder / "run.log").read_text()
-    expected = [(float(time), float(charge), float(charge) > TIMING_THRESHOLD_C, float(charge) > ENERGY_THRESHOLD_C)
-                for time, charge in re.findall(r"(?m)^event (\S+) (\S+)\s*$", log)]
-    if not expected:
-        raise SystemExit("no events in run.log")
+    try:
+        events = measure.echoed_events(log, source="run.log")
+    except ValueError as error:
+        raise SystemExit(str(error))
+    expected = [(time, charge, charge > TIMING_THRESHOLD_C, charge > ENERGY_THRESHOLD_C) for time, charge in events]
     time, out_t, out_e, tout, _ = measure.read_columns(folder / "outputs.txt", 4)
     timing = measure.pulses(time, out_t, vdd / 2)
     energy = measure.pulses(time, out_e, vdd / 2)

@@ -124,8 +124,7 @@ def simulate(corner):
     (folder / "header.spice").write_text(header(corner))
     (folder / "cells.spice").write_text(cells())
     title, circuit, lines = continuation.split_deck(BENCH.read_text(), ROOT)
-    includes = [f".include {folder / 'header.spice'}", f".include {folder / 'cells.spice'}",
-                f".include {continuation.standard_cells()}"]
+    includes = continuation.includes(folder / "header.spice", folder / "cells.spice")
     try:
         nodeset = continuation.seed(folder, title, includes, circuit, ngspice.CORNERS[corner]["temp"])
         deck = folder / "run.sp"

@@ -12,8 +12,9 @@ import sys
 import numpy
 
 ROOT = pathlib.Path(__file__).resolve().parents[2]
-sys.path.insert(0, str(ROOT))
+sys.path[:0] = [str(ROOT), str(ROOT / "benches")]
 
+import continuation  # noqa: E402
 from kiesipm import measure, ngspice  # noqa: E402
 
 BUILD = ROOT / "build" / "tot"
@@ -29,36 +30,17 @@ GRID_PC = [float(f"{10 ** (step / 20):.4g}") for step in range(-6, 50)]
 TOT_PC = [0.5] + GRID_PC[1:] + [300.0]
 INL_PC = [charge for charge in GRID_PC if 1 <= charge <= 100]
 DEAD_PC = [100, 300]
-START_S = 2e-6
-STOP_S = 16e-6
+
+# RECORD
+# The circuit is the model bench's own deck, whose charge starts at 0.3 us from a settled
+# operating point; the baseline is the output's mean over the 0.25 us before it.
+DECK = ROOT / "benches" / "model" / "behaviour.sp"
+START_S = 0.3e-6
+BASELINE_S = 0.25e-6
+STOP_S = START_S + 14e-6
 
 # The output is back once it stays within 1% of the 100 pC peak, the INL limit, of its baseline.
 SETTLED = 0.01
-
-DECK = """tot: the Verilog-A model of the channel on the sensor
-.param vdd={vdd} vtrim=1.95 vth_t=0.75 vth_e={vth_e} charge_pc={charge}
-.include {root}/benches/sensor.spice
-.include {model}
-.option method=gear reltol=1e-5
-Vsup12 vdd12 0 {{vdd}}
-Vtrim_src vtrim 0 {{vtrim}}
-Vref_t_src vref_t 0 0.70
-Vref_e_src vref_e 0 0.30
-Vth_t_src vth_t 0 {{vth_t}}
-Vth_e_src vth_e 0 {{vth_e}}
-Vcathode cathode 0 0
-Xsensor anode cathode junction sipm
-Vprobe_in anode in 0
-Nchannel in vtrim vref_t vref_e vth_t vth_e out_t out_e tout eout vdd12 0 channel_model
-Xq cathode junction charge q={{charge_pc*1e-12}} t0={start}
-.control
-pre_osdi {osdi}
-save eout out_e
-tran 0.5n {stop} 0 0.5n
-wrdata energy.txt eout out_e
-.endc
-.end
-"""
 
 
 def fit(corner):
@@ -74,13 +56,19 @@ def fit(corner):
 
 
 def simulate(folder, corner, model, charge, vth_e):
+    title, circuit, _ = continuation.split_deck(DECK.read_text(), ROOT)
+    if not any(line.startswith("Xq ") and f"t0={START_S * 1e6:g}u" in line for line in circuit):
+        raise RuntimeError(f"{DECK.relative_to(ROOT)} no longer starts its charge at {START_S * 1e6:g} us")
     vdd = ngspice.CORNERS[corner]["vdd"]
+    deck = "\n".join([
+        title, f".param vdd={vdd}", f".include {model}", ".option method=gear reltol=1e-5", *circuit,
+        ".control", f"pre_osdi {OSDI}", f"alterparam vth_e = {vth_e}", f"alterparam charge_pc = {charge}",
+        "reset", "save eout out_e", f"tran 0.5n {STOP_S} 0 0.5n", "wrdata energy.txt eout out_e", ".endc",
+        ".end", ""])
     run = folder / f"q{charge:g}"
-    deck = DECK.format(vdd=vdd, vth_e=vth_e, charge=charge, root=ROOT, model=model, osdi=OSDI,
-                       start=START_S, stop=STOP_S)
     ngspice.run(deck, run, name="tot", timeout=300)
     time, eout, out_e = measure.read_columns(run / "energy.txt", 2)
-    baseline = measure.level(time, eout, START_S - 0.5e-6, START_S)
+    baseline = measure.level(time, eout, START_S - BASELINE_S, START_S)
     return time, eout - baseline, out_e, vdd
 
 

@@ -1,9 +1,7 @@
 #!/usr/bin/env python3
 """Plot the energy branch's INL residuals at each corner, from the linearity bench of a sign-off run."""
 
-import math
 import pathlib
-import re
 import sys
 
 import matplotlib
@@ -22,7 +20,6 @@ import plotting  # noqa: E402
 CORNERS = ["tt", "ss_hot", "ss_cold", "ff_cold"]
 CHARGES_PC = [1, 2, 5, 10, 20, 50, 100]
 LIMIT_PCT = 1.0
-PEAK = re.compile(r"^peak_(\d+)\s*=\s*(\S+)$")
 
 
 def read_peaks(path):
@@ -30,46 +27,7 @@ def read_peaks(path):
     path = pathlib.Path(path)
     if not path.is_file():
         raise ValueError(f"{path}: no such file")
-    peaks = {}
-    for number, line in enumerate(path.read_text().splitlines(), start=1):
-        line = line.strip()
-        if not line.startswith("peak_"):
-            continue
-        match = PEAK.match(line)
-        if not match:
-            raise ValueError(f"{path}:{number}: unreadable peak line")
-        charge = int(match.group(1))
-        try:
-            value = float(match.group(2))
-        except ValueError:
-            raise ValueError(f"{path}:{number}: not a number") from None
-        if not (math.isfinite(value) and value > 0):
-            raise ValueError(f"{path}:{number}: peak {value} is not positive and finite")
-        if charge in peaks:
-            raise ValueError(f"{path}:{number}: second peak for {charge} pC")
-        peaks[charge] = value
-
-    missing = [charge for charge in CHARGES_PC if charge not in peaks]
-    if missing:
-        raise ValueError(f"{path}: no peak for {missing} pC")
-    return [peaks[charge] for charge in CHARGES_PC]
-
-
-def residuals_percent(charges, peaks):
-    """Residuals from the least-squares line, in percent of the peak at the largest charge.
-
-    The largest of them must be measure.inl_percent of the same data, the figure the sign-off holds.
-    """
-    inl = measure.inl_percent(charges, peaks)
-    charges = numpy.asarray(charges, dtype=float)
-    peaks = numpy.asarray(peaks, dtype=float)
-
-    matrix = numpy.column_stack([charges, numpy.ones_like(charges)])
-    coefficients = numpy.linalg.lstsq(matrix, peaks, rcond=None)[0]
-    residuals = (peaks - matrix @ coefficients) / peaks[numpy.argmax(charges)] * 100
-    if abs(numpy.max(numpy.abs(residuals)) - inl) > 1e-9:
-        raise ValueError(f"largest residual {numpy.max(numpy.abs(residuals))} % is not the INL {inl} %")
-    return residuals
+    return measure.echoed_peaks(path.read_text(), CHARGES_PC, source=str(path))
 
 
 def main():
@@ -79,7 +37,7 @@ def main():
     residuals = {}
     for corner in CORNERS:
         peaks = read_peaks(folder / "spec" / "linearity" / corner / "run.log")
-        residuals[corner] = residuals_percent([charge * 1e-12 for charge in CHARGES_PC], peaks)
+        residuals[corner] = measure.residuals_percent([charge * 1e-12 for charge in CHARGES_PC], peaks)
 
     # RESIDUALS
     figure, axes = plt.subplots(figsize=(6, 3.5))

@@ -3,7 +3,6 @@
 
 import math
 import pathlib
-import re
 import sys
 
 import matplotlib
@@ -22,7 +21,6 @@ EVENTS = {100e-15: "100 fC", 1e-12: "1 pC"}
 BEFORE_S = 20e-9
 AFTER_S = 150e-9
 BASELINE_S = 100e-9
-EVENT = re.compile(r"^event (\S+) (\S+)$")
 
 
 def read_events(path):
@@ -30,24 +28,7 @@ def read_events(path):
     path = pathlib.Path(path)
     if not path.is_file():
         raise ValueError(f"{path}: no such file")
-    events = []
-    for number, line in enumerate(path.read_text().splitlines(), start=1):
-        line = line.strip()
-        if not line.startswith("event "):
-            continue
-        match = EVENT.match(line)
-        if not match:
-            raise ValueError(f"{path}:{number}: unreadable event line")
-        try:
-            start, charge = float(match.group(1)), float(match.group(2))
-        except ValueError:
-            raise ValueError(f"{path}:{number}: not a number") from None
-        if not (math.isfinite(start) and math.isfinite(charge)):
-            raise ValueError(f"{path}:{number}: not finite")
-        events.append((start, charge))
-    if not events:
-        raise ValueError(f"{path}: no events")
-    return events
+    return measure.echoed_events(path.read_text(), source=str(path))
 
 
 def find_start(events, charge):
