@@ -75,7 +75,7 @@ does not move with Q. The ToT therefore grows quickly up to about 10 pC and flat
 
 .. image:: tot.png
 
-The curve above is the model's, fitted at each corner (``make tot-curve`` at commit 95b9106). At
+The curve above is the model's, fitted at each corner (``make tot-curve`` at commit 1f1331d). At
 tt the model gives 108.0 ns at 1 pC, 211.9 ns at 10 pC and 238.7 ns at 100 pC, and the channel
 bench on transistors (extracted core, CI of 0c91aff) gives 107.6 ns, 210.7 ns and 235.6 ns for the
 same charges.
@@ -146,7 +146,7 @@ The energy output undershoots after an event by the charge that its AC coupling 
 the undershoot decays with ``tau_ac`` (1.3 us to 2.0 us by corner). We count the energy dead
 time from the event's start until the output stays within 1% of the 100 pC peak of its baseline
 (the INL limit), so that a following event's peak is off by less than that. The figures below
-are from the model (``make tot-curve`` at commit 95b9106, its record in ``doc/tot-curve.md``). A
+are from the model (``make tot-curve`` at commit 1f1331d, its record in ``doc/tot-curve.md``). A
 300 pC event drives the energy TIA past its output range, which the model carries as a static
 limit on the output. The overload has not been run on transistors.
 
@@ -220,7 +220,7 @@ ports as ``channel`` and the two TIA outputs (``tout``, ``eout``) brought out. T
 a DC sweep of both TIAs, then compares the model with the transistors on the energy peak at 1, 3,
 10, 30 and 100 pC (the ``model`` row). The design note on the behavioural model gives its
 equations and what it leaves out. The fitted parameters below are from the model bench at each
-corner in ``make tot-curve`` at commit 95b9106; the model bench in CI of 0c91aff printed the same
+corner in ``make tot-curve`` at commit 1f1331d; the model bench in CI of 0c91aff printed the same
 values.
 
 =========== ======================================== ======= ======= ======= =======

@@ -52,3 +52,11 @@ parameters that the model bench fitted at 95b9106 and the timing threshold 9.85 
 `vref_t` (the transistors' 50 fC step in the trigger bench), gave a 50 fC step of 9.70 mV with no
 timing pulse, one pulse for 100 fC (19.4 mV, rising 25 ns after the event starts) and one for
 1 pC (184 mV against the transistors' 191 mV in the channel bench, rising after 10 ns).
+
+## Step errors in the ToT record
+
+The first run of `make tot-curve` used ngspice's default tolerances with 2 ns steps. Single
+charges then came out up to 0.5% above the model's own line (70.8 pC at ff_cold), which read as
+0.3% of INL on a model that is linear there, and the ToT moved in 2 ns steps. The record's runs
+now use the gear method with `reltol=1e-5` and 0.5 ns steps, and the peaks lie on the line within
+0.01%.
