@@ -5,16 +5,15 @@ jitter: timing jitter at 1 pC from .noise and the output slope at the 50 fC leve
 .include cells/channel.spice
 
 * CHARGES
-* The 50 fC pulse gives the threshold level, and the 1 pC pulse 1 us later is timed against it.
-Xq_threshold cathode junction charge q=50f t0=2u
-Xq_event cathode junction charge q=1p t0=3u
+* The 50 fC pulse gives the threshold level, and the 1 pC pulse 0.5 us later is timed against it.
+Xq_threshold cathode junction charge q=50f t0=0.2u
+Xq_event cathode junction charge q=1p t0=0.7u
 
 .control
 
 * NOISE
-* Noise does not run under KLU, so the sparse solver is chosen here, and its operating point
-* needs the 1 TOhm shunts to converge.
-option sparse rshunt=1e12
+* Noise does not run under KLU, so the sparse solver is chosen here.
+option sparse
 alter vcathode ac = 1
 noise v(xdut.tout) vcathode dec 20 10k 1g
 let noise_v = onoise_total
@@ -24,11 +23,11 @@ print noise_mv
 
 * SLOPE AT THE THRESHOLD
 save xdut.tout
-tran 0.1n 3.2u 1.95u
+tran 0.1n 0.9u 0.15u
 let base = v(xdut.tout)[0]
-meas tran top_threshold max v(xdut.tout) from=2u to=2.5u
+meas tran top_threshold max v(xdut.tout) from=0.2u to=0.6u
 let level = top_threshold
-meas tran crossing when v(xdut.tout) = $&level rise = 1 from = 2.9u
+meas tran crossing when v(xdut.tout) = $&level rise = 1 from = 0.65u
 let slope = deriv(v(xdut.tout))
 meas tran slope_v_per_s find slope at = crossing
 let slope_mv_per_ns = slope_v_per_s * 1e-6

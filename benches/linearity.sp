@@ -5,18 +5,18 @@ linearity: energy TIA peak above its baseline from 1 pC to 100 pC
 .include cells/channel.spice
 
 * CHARGE
-Xq cathode junction charge q={charge_pc*1e-12} t0=2u
+Xq cathode junction charge q={charge_pc*1e-12} t0=0.2u
 
 .control
 save xdut.eout
 save xdut.tcopy xdut.xmirror.nt
 
 * ONE CHARGE A RUN
-* The run starts at 1.95 us, so its first point is the baseline just before the pulse.
+* The run starts at 0.15 us, so its first point is the baseline just before the pulse.
 foreach charge 1 2 5 10 20 50 100
   alterparam charge_pc = $charge
   reset
-  tran 0.5n 2.3u 1.95u
+  tran 0.5n 0.5u 0.15u
   let base = v(xdut.eout)[0]
   let peak_mv = (vecmax(v(xdut.eout)) - base) * 1e3
   echo peak_$charge = $&peak_mv

@@ -8,10 +8,8 @@ ramp: no charge, the trim swept 100 mV into each end of its range and back at 1 
 Xprobe cathode junction charge q=50f t0=1u
 
 .control
-* KLU returns wrong noise, so the sparse solver is used throughout. The 1 TOhm shunts let the
-* operating point at the top trim end converge, where ngspice otherwise falls back to a transient
-* start that leaves the mirror servo unsettled and the comparator high at the first sample.
-option sparse rshunt=1e12
+* KLU returns wrong noise, so the sparse solver is used throughout.
+option sparse
 alter @vcathode[acmag] = 1
 set index = 0
 
@@ -48,7 +46,7 @@ foreach inner 1.80 2.10
   * RAMP
   * The record starts at 25 us, after the probe pulse at 1 us. The trim holds until 30 us, so a
   * start that ngspice had to take from its transient fallback has settled the mirror servo first.
-  tran 20n 230u 25u 20n
+  tran 200n 230u 25u 200n
   wrdata ramp_{$index}.txt v(out_t) v(xdut.tout)
   let next = $index + 1
   set index = "$&next"

@@ -5,7 +5,7 @@ snr: timing branch SNR at 100 fC, peak over rms output noise from .noise
 .include cells/channel.spice
 
 * CHARGE
-Xq cathode junction charge q=100f t0=2u
+Xq cathode junction charge q=100f t0=0.2u
 
 .control
 * NOISE
@@ -22,8 +22,8 @@ print noise_mv
 
 * PEAK
 save xdut.tout
-* The run starts at 1.95 us, so its first point is the baseline just before the pulse.
-tran 0.2n 2.3u 1.95u
+* The run starts at 0.15 us, so its first point is the baseline just before the pulse.
+tran 0.2n 0.5u 0.15u
 let base = v(xdut.tout)[0]
 let peak_mv = (vecmax(v(xdut.tout)) - base) * 1e3
 print peak_mv

@@ -28,11 +28,11 @@ Itest 0 junction dc 0 ac 1
 
 * CORE
 * The drawn cells as the channel wires them, with their bias cell and both TIAs as loads.
-Xbias ibias_hv ibias_lv vbp vbpc vac ib_mir ib_mirhv ib_tt ib_te ib_ct ib_ce ib_rs ib_pd vdd33 vdd12 vss bias
+Xbias ibias_hv ibias_lv vbp vbpc vac ib_mirhv ib_tt ib_te ib_ct ib_ce ib_rs ib_pd vdd33 vdd12 vss bias
 Vprobe_aux vdd33 vdd33_aux 0
 Xaux vtrim in gate vdd33_aux vss aux_amp
 Xrgc in gate drain tin eac vbp vbpc vdd33 vss rgc
-Xmirror drain tin eac ein vcn ib_mir ib_mirhv vac vss mirror
+Xmirror drain tin eac ein ib_mirhv vac vss mirror
 Xtia_t tin vref_t tout ib_tt vdd12 vss tia_timing
 Xtia_e ein vref_e eout ib_te vdd12 vss tia_energy
 Xw_in in vss cparasitic c=300f

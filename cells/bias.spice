@@ -1,4 +1,4 @@
-.subckt bias ibias_hv ibias_lv vbp vbpc vac ib_mir ib_mirhv ib_tt ib_te ib_ct ib_ce ib_rs ib_pd vdd33 vdd12 vss
+.subckt bias ibias_hv ibias_lv vbp vbpc vac ib_mirhv ib_tt ib_te ib_ct ib_ce ib_rs ib_pd vdd33 vdd12 vss
 
 * HV REFERENCE
 * Stacked diodes give the sinks a cascode, because the vbp sink sits 1.8 V above the reference.
@@ -40,8 +40,8 @@ XCvac vac vss cap_cmim w=40u l=40u ; 2.4 pF on vac
 XCvac_gate vac_gate vss cap_cmim w=20u l=20u ; 0.6 pF, filters the replica gate
 
 * LV CURRENTS
-* Every device of the chain is degenerated, because the noise of the ib_mir copy reaches the timing
-* output through the mirror's cascode line down to low frequencies.
+* Every device of the chain is degenerated, because the restorer and the pedestal take their
+* currents from it and feed the timing input.
 XMref_lv ibias_lv ibias_lv ref_lv_deg vss sg13_lv_nmos w=8u l=4u ng=2 ; long for gds
 XCref_lv ibias_lv vss cap_cmim w=26u l=26u ; 1 pF, as on the HV reference
 XRref_lv ref_lv_deg vss vss rppd w=0.5u l=19.2u ; 10 kOhm, 0.1 V
@@ -49,9 +49,7 @@ XMsnk_lv vbp_lv ibias_lv snk_lv_deg vss sg13_lv_nmos w=8u l=4u ng=2 ; 10 uA, 1:1
 XRsnk_lv snk_lv_deg vss vss rppd w=0.5u l=19.2u
 XMdiode_lv vbp_lv vbp_lv diode_lv_deg vdd12 sg13_lv_pmos w=20u l=2u ng=2 ; gm/ID 13, vdsat 0.15 V
 XRdiode_lv vdd12 diode_lv_deg vss rppd w=0.5u l=14.4u ; 7.5 kOhm, 75 mV keeps the copies within vdd12 - 0.25 V
-XMib_mir ib_mir vbp_lv ib_mir_deg vdd12 sg13_lv_pmos w=20u l=2u ng=2 ; 10 uA, 1:1 with XMdiode_lv, as each copy below
-XRib_mir vdd12 ib_mir_deg vss rppd w=0.5u l=14.4u
-XMib_tt ib_tt vbp_lv ib_tt_deg vdd12 sg13_lv_pmos w=20u l=2u ng=2
+XMib_tt ib_tt vbp_lv ib_tt_deg vdd12 sg13_lv_pmos w=20u l=2u ng=2 ; 10 uA, 1:1 with XMdiode_lv, as each copy below
 XRib_tt vdd12 ib_tt_deg vss rppd w=0.5u l=14.4u
 XMib_te ib_te vbp_lv ib_te_deg vdd12 sg13_lv_pmos w=20u l=2u ng=2
 XRib_te vdd12 ib_te_deg vss rppd w=0.5u l=14.4u

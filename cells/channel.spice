@@ -1,7 +1,7 @@
 .subckt channel in vtrim ibias_hv ibias_lv vref_t vref_e vth_t vth_e out_t out_e vdd33 vdd12 vss
 
 * BIAS
-Xbias ibias_hv ibias_lv vbp vbpc vac ib_mir ib_mirhv ib_tt ib_te ib_ct ib_ce ib_rs ib_pd vdd33 vdd12 vss bias
+Xbias ibias_hv ibias_lv vbp vbpc vac ib_mirhv ib_tt ib_te ib_ct ib_ce ib_rs ib_pd vdd33 vdd12 vss bias
 
 * TRIM PATH
 Xpedestal vtrim vtrim_f tin ib_pd vdd33 vdd12 vss pedestal
@@ -11,7 +11,7 @@ Xaux vtrim_f in gate_aux vdd33_aux vss aux_amp
 Xrgc in gate drain tin eac vbp vbpc vdd33 vss rgc
 
 * MIRROR LOAD
-Xmirror drain tcopy eac ein vcn ib_mir ib_mirhv vac vss mirror
+Xmirror drain tcopy eac ein ib_mirhv vac vss mirror
 
 * TIAS
 Xtia_t tin vref_t tout ib_tt vdd12 vss tia_timing

@@ -4,7 +4,10 @@
 * Spreads every change of slope of the trim over 30 us, so the cancellation below, which lags by
 * its gate filter, leaves a residual far under a millivolt at a reversal of the trim ramp.
 XRlp vtrim vtrim_f vss rppd w=0.5u l=1920u $ 1 MOhm, its noise into the sensor stays near 1.4 pA/rtHz
-XClp vtrim_f vss cap_cmim w=141u l=141u $ 30 pF
+XClp1 vtrim_f vss cap_cmim w=70.5u l=70.5u $ four of 7.5 pF make 30 pF, each under the kit's 5625 um2 per MIM
+XClp2 vtrim_f vss cap_cmim w=70.5u l=70.5u
+XClp3 vtrim_f vss cap_cmim w=70.5u l=70.5u
+XClp4 vtrim_f vss cap_cmim w=70.5u l=70.5u
 * Large-signal bypass: a trim step of more than about one HV threshold reaches the input stage at once.
 XMup vtrim vtrim vtrim_f vss sg13_hv_nmos w=1u l=0.45u $ diode from the pin
 XMdn vtrim_f vtrim_f vtrim vss sg13_hv_nmos w=1u l=0.45u $ diode towards the pin
@@ -15,14 +18,19 @@ XMdn vtrim_f vtrim_f vtrim vss sg13_hv_nmos w=1u l=0.45u $ diode towards the pin
 * vdd33 rises, while por33 decays through 2 MOhm; after that it is off and draws nothing. The
 * replica node x falls for about 15 us after power-up, and a release before it settles couples
 * that fall into vtrim_f through XCr.
-XCpor vdd33 por33 cap_cmim w=81.6u l=81.6u $ 10 pF, lifts por33 with the supply
+XCpor1 vdd33 por33 cap_cmim w=57.7u l=57.7u $ two of 5 pF make 10 pF, lifts por33 with the supply
+XCpor2 vdd33 por33 cap_cmim w=57.7u l=57.7u
 XRpor por33 vss vss rppd w=0.5u l=3840u $ 2 MOhm, 20 us, so the release comes after the replica node has settled
 XMpn por33_n por33 vss vss sg13_hv_nmos w=1u l=1u $ inverter, trips near 0.8 V
 XMpp por33_n por33 vdd33 vdd33 sg13_hv_pmos w=1u l=1u
-XMsw vtrim_f por33_n vtrim vdd33 sg13_hv_pmos w=10u l=0.45u $ a few hundred ohms with its gate at ground
+* The switch sits in its own NWell tied to the pin. With its well on vdd33, both of its junctions
+* conducted from the trim pin into an unpowered vdd33 rail (3.4 mA at 1.95 V). Tied to the pin, the
+* well only meets the substrate in reverse, and with vdd33 at zero the switch is simply on.
+XMsw vtrim_f por33_n vtrim vtrim sg13_hv_pmos w=10u l=0.45u $ a few hundred ohms with its gate at ground
 
 * REPLICA
-XCr x vtrim_f cap_cmim w=81.6u l=81.6u $ 10 pF, Cd/32
+XCr1 x vtrim_f cap_cmim w=57.7u l=57.7u $ two of 5 pF make 10 pF, Cd/32
+XCr2 x vtrim_f cap_cmim w=57.7u l=57.7u
 
 * CONVEYOR
 * x is held near ground by a common-gate NMOS on the bias diode's gate line, and its current

@@ -13,6 +13,7 @@ CORNERS = {
     "ss_hot": {"process": "ss", "temp": 85, "vdd": 1.08, "vdd33": 2.97, "passive": "wcs"},
     "ss_cold": {"process": "ss", "temp": -20, "vdd": 1.08, "vdd33": 2.97, "passive": "wcs"},
     "ff_cold": {"process": "ff", "temp": -20, "vdd": 1.32, "vdd33": 3.63, "passive": "bcs"},
+    "ff_hot": {"process": "ff", "temp": 85, "vdd": 1.08, "vdd33": 2.97, "passive": "wcs"},
 }
 
 
@@ -34,7 +35,7 @@ def spiceinit():
     return "\n".join(lines) + "\n"
 
 
-def run(deck, folder, name="run", timeout=600):
+def run(deck, folder, name="run"):
     """Run one deck in its own folder on one thread; return the log text, raising on any ngspice error."""
     folder = pathlib.Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
@@ -43,7 +44,7 @@ def run(deck, folder, name="run", timeout=600):
     path.write_text(deck)
     environment = dict(os.environ, SPICE_USERINIT_DIR=str(folder), PDK="ihp-sg13g2", OMP_NUM_THREADS="1")
     done = subprocess.run(["ngspice", "-b", path.name], cwd=folder, env=environment,
-                          capture_output=True, text=True, timeout=timeout)
+                          capture_output=True, text=True)
     log = done.stdout + done.stderr
     (folder / f"{name}.log").write_text(log)
     bad = [line for line in log.splitlines() if line.lower().startswith(("error", "fatal")) or "too small" in line]

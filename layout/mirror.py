@@ -82,9 +82,8 @@ class Mos:
 # RAILS AND TRACKS
 # Tracks are horizontal Metal3 lines above the devices. Risers from the devices come up on Metal2,
 # drops from the capacitors come down on Metal4, and the array reaches its tracks on Metal4 too.
-TRACK_NETS = ["vss", "min", "nd", "nt", "vcnd", "vcn", "vcne", "vhv", "eac", "vac", "ib", "nshift", "nr",
-              "ibhv", "sa", "sb", "pa", "na", "ka", "kb"]
-TRACK_WIDTH = {"min": 1.2, "vcnd": 1.2}  # start-up current of XMst
+TRACK_NETS = ["vss", "min", "vhv", "eac", "vac", "ibhv", "h1", "h2"]
+TRACK_WIDTH = {}
 TRACK = {}
 y = 56.75
 for net in TRACK_NETS:
@@ -158,6 +157,7 @@ ROW_A = ["X"] + ["D", "T"] * 13 + ["X"]
 ROW_B = ["X"] + ["D", "T"] * 6 + ["E"] + ["T", "D"] * 6 + ["X"]
 Y_ROW = {"A": 3.0, "B": 14.5, "Cd": 26.0, "Ct": 37.5, "E": 49.0}
 UNIT = ("nmos", "14u", "0.5u", 4)
+ENERGY_UNIT = UNIT  # kE = 1/25
 ARRAY_RIGHT = len(ROW_A) * PITCH + 0.3
 
 # side buses on Metal3
@@ -166,8 +166,6 @@ LEFT_ND = (-9.0, -6.0)
 LEFT_VSS = (-4.5, -1.5)
 RIGHT_VSS = (ARRAY_RIGHT + 1.5, ARRAY_RIGHT + 4.5)
 RIGHT_NT = (ARRAY_RIGHT + 5.5, ARRAY_RIGHT + 8.5)
-X_VCND = ARRAY_RIGHT + 10.0
-X_VCN = ARRAY_RIGHT + 12.0
 E_PAD = []
 
 
@@ -180,15 +178,15 @@ def tap_row(y0, x1=ARRAY_RIGHT):
 
 
 def unit_row(kinds, y0):
-    units = [Mos(*UNIT, i * PITCH, y0) for i in range(len(kinds))]
+    units = [Mos(*(ENERGY_UNIT if kind == "E" else UNIT), i * PITCH, y0) for i, kind in enumerate(kinds)]
     right = units[-1].x + units[-1].width
     tap_row(y0, right)
 
-    # gates
+    # gates on the diode leg's drains
     live = [f for unit, kind in zip(units, kinds) if kind != "X" for f in unit.fingers]
     poly_gate(live, y0)
-    box("Metal1", LEFT_MIN[0], y0 - 0.57, live[0][0], y0 - 0.31)
-    stack("Metal1", "Metal3", LEFT_MIN[0], y0 - 1.0, LEFT_MIN[1], y0 - 0.25)
+    box("Metal1", LEFT_ND[0], y0 - 0.57, live[0][0], y0 - 0.31)
+    stack("Metal1", "Metal3", LEFT_ND[0], y0 - 1.0, LEFT_ND[1], y0 - 0.25)
     for unit, kind in zip(units, kinds):
         if kind == "X":
             x0, x1 = unit.fingers[0][0], unit.fingers[-1][1]
@@ -233,10 +231,11 @@ def cascode_row(y0, source_side):
     device = Mos("nmos", "350u", "0.5u", 100, 0.0, y0)
     right = device.width
     tap_row(y0, right)
+
+    # gate on the mirror input
     poly_gate(device.fingers, y0)
-    x_gate = X_VCND if source_side == "left" else X_VCN
-    box("Metal1", device.fingers[-1][1], y0 - 0.57, x_gate + 0.5, y0 - 0.31)
-    stack("Metal1", "Metal4", x_gate - 0.5, y0 - 1.0, x_gate + 0.5, y0 - 0.25)
+    box("Metal1", LEFT_MIN[0], y0 - 0.57, device.fingers[0][0], y0 - 0.31)
+    stack("Metal1", "Metal3", LEFT_MIN[0], y0 - 1.0, LEFT_MIN[1], y0 - 0.25)
 
     strap = (y0 + 0.15, y0 + 2.3)
     strip_vias(device.a, *strap)
@@ -271,23 +270,17 @@ kit.pin(top, "Metal2", "tout", X_LEFT, tout_bus[0], X_LEFT + 1.0, tout_bus[1])
 Y_VSS_TOP = Y_ROW["E"] - 1.8
 box("Metal3", LEFT_VSS[0], Y_ROW["A"] - 2.2, LEFT_VSS[1], Y_VSS_TOP)
 box("Metal3", RIGHT_VSS[0], Y_ROW["A"] - 2.2, RIGHT_VSS[1], Y_VSS_TOP)
-box("Metal3", LEFT_ND[0], Y_ROW["A"] + 4.2, LEFT_ND[1], Y_ROW["Cd"] + 2.3)
+box("Metal3", LEFT_ND[0], Y_ROW["A"] - 1.0, LEFT_ND[1], Y_ROW["Cd"] + 2.3)
 box("Metal3", RIGHT_NT[0], Y_ROW["A"] + 6.2, RIGHT_NT[1], Y_ROW["Ct"] + 2.3)
-box("Metal3", LEFT_MIN[0], Y_ROW["A"] - 1.0, LEFT_MIN[1], min_bus[1])
+box("Metal3", LEFT_MIN[0], Y_ROW["A"] - 1.0, LEFT_MIN[1], Y_ROW["Ct"] - 0.25)
 kit.pin(top, "Metal3", "min", LEFT_MIN[0], Y_ROW["A"] - 1.0, LEFT_MIN[1], Y_ROW["A"] + 1.0)
 kit.pin(top, "Metal3", "vss", LEFT_VSS[0], Y_ROW["A"] - 2.2, LEFT_VSS[1], Y_ROW["A"] - 0.2)
 
 # array nets up to their tracks
 cuts("Via3", LEFT_MIN[0], min_bus[0], LEFT_MIN[1], min_bus[1])
 lift("min", sum(LEFT_MIN) / 2, min_bus[0], width=1.2)
-cuts("Via3", LEFT_ND[0], Y_ROW["Cd"] + 0.15, LEFT_ND[1], Y_ROW["Cd"] + 2.3)
-lift("nd", sum(LEFT_ND) / 2, Y_ROW["Cd"] + 0.15)
 cuts("Via3", LEFT_VSS[0], Y_VSS_TOP - 1.5, LEFT_VSS[1], Y_VSS_TOP)
 lift("vss", sum(LEFT_VSS) / 2, Y_VSS_TOP - 1.5)
-cuts("Via3", RIGHT_NT[0], Y_ROW["Ct"] + 0.15, RIGHT_NT[1], Y_ROW["Ct"] + 2.3)
-lift("nt", sum(RIGHT_NT) / 2, Y_ROW["Ct"] + 0.15)
-lift("vcnd", X_VCND, Y_ROW["Cd"] - 1.0)
-lift("vcn", X_VCN, Y_ROW["Ct"] - 1.0)
 
 
 # SMALL DEVICES
@@ -329,69 +322,31 @@ tap_row(Y_E)
 x_ne = (E_PAD[0][0] + E_PAD[0][2]) / 2
 stack("Metal2", "Metal4", *E_PAD[0])
 _, x_nec, eh_strap, _ = device("XMeh", "nmosHV", "10u", "0.45u", 2, x_ne - 7.4, Y_E, "vhv", "nec", "eac")
-ec, _, ec_strap, ec_bus = device("XMec", *UNIT, x_ne, Y_E, "vcne", "ne", "nec", gate_side="right")
+ec, _, ec_strap, ec_bus = device("XMec", *UNIT, x_ne, Y_E, "min", "ne", "nec", gate_side="right")
 box("Metal4", x_ne - 0.3, E_PAD[0][1], x_ne + 0.3, ec_strap[1])
 stack("Metal2", "Metal4", x_ne - 0.4, ec_strap[0], x_ne + 0.4, ec_strap[1])
 box("Metal2", x_nec - 0.15, eh_strap[0], x_nec + 0.15, ec_bus[1])
 box("Metal2", x_nec - 0.15, ec_bus[0], ec.b[0], ec_bus[1])
 
-# servo, loads, bias and the start-up device in one row
+# HV cascode bias: two HV diodes and an LV diode on ibhv
 Y_D = Y_ROW["E"]
-X_D = X_VCN + 4.0
+X_D = ARRAY_RIGHT + 12.0
 tap_nmos = (Y_D - 2.2, Y_D - 1.8)
-
-# start-up device, dropped by 5 um for its 10 um fingers
-Y_ST = Y_D - 5.0
-device("XMst", "nmos", "40u", "0.3u", 4, X_D, Y_ST, "min", "vcnd", "min", width=1.0)
-ptap(X_D, X_D + 8.0, Y_ST - 2.3)
-box("Metal1", X_D + 7.8, Y_ST - 2.2, X_D + 9.6, Y_ST - 1.8)
-box("Metal1", X_D + 9.2, Y_ST - 2.2, X_D + 9.6, Y_D - 1.8)
-# room for further start-up devices between XMst and the servo pair
-X_SPARE = X_D + 9.0
-X_PMOS = X_SPARE + 16.0
-ptap(X_SPARE, X_PMOS - 3.0, Y_D - 2.3)
-riser("vss", X_PMOS - 3.5, Y_D - 2.2)
-box("Metal1", X_PMOS - 3.7, Y_D - 2.2, X_PMOS - 3.2, Y_D - 1.8)
-cuts("Via1", X_PMOS - 3.65, Y_D - 2.2, X_PMOS - 3.35, Y_D - 1.8)
-
-
-def pmos(name, x, gate, source, drain):
-    mos, x_s, _, _ = device(name, "pmosHV", "20u", "4u", 4, x, Y_D, gate, source, drain,
-                                   tap=(Y_D - 2.4, Y_D - 1.8))
-    ntap(mos.x, mos.x + mos.width, Y_D - 2.6)
-    box("NWell", mos.x - 0.62, Y_D - 2.84, mos.x + mos.width + 0.62, Y_D)
-    box("Metal1", mos.x + 0.2, Y_D - 2.4, x_s + 0.15, Y_D - 1.8)
-    return x_s
-
-
-x_sa = pmos("XMsa", X_PMOS, "nt", "sa", "pa")
-x_sb = pmos("XMsb", x_sa + 5.0, "nd", "sb", "vcnd")
-
-X_N = x_sb + 5.0
-row = [("XMla", "nmos", "8u", "8u", 2, "na", "vss", "ka"),
-       ("XMlb", "nmos", "8u", "8u", 2, "na", "vss", "kb"),
-       ("XMka", "nmos", "4u", "0.5u", 1, "vcn", "ka", "na"),
-       ("XMkb", "nmos", "4u", "0.5u", 1, "vcn", "kb", "vcnd"),
-       ("XMrc", "nmos", "1.2u", "0.5u", 1, "ib", "nr", "nshift"),
-       ("XMrb", "nmos", "0.6u", "1u", 1, "vcn", "vss", "nr")]
-x = X_N
+row = [("XMh1", "nmosHV", "20u", "0.45u", 2, "ibhv", "h1", "ibhv"),
+       ("XMh2", "nmosHV", "20u", "0.45u", 2, "h1", "h2", "h1"),
+       ("XMh3", "nmos", "4u", "0.5u", 1, "h2", "vss", "h2")]
+x = X_D
 for name, kind, w, l, ng, gate, outer, inner in row:
     _, x_outer, _, _ = device(name, kind, w, l, ng, x, Y_D, gate, outer, inner,
-                            tap=tap_nmos if outer == "vss" else None)
+                              tap=tap_nmos if outer == "vss" else None)
     x = x_outer + 1.4
 X_N_END = x
-ptap(X_N - 1.0, X_N_END, Y_D - 2.3)
+ptap(X_D - 1.0, X_N_END, Y_D - 2.3)
 
 
 # RESISTORS
 # Folded rppd, turned over so both ends face the tracks
-RES = [("XRshift", "1u", "5.865u", 1, "ib", "nshift"),
-       ("XRvcn", "0.5u", "9.635u", 1, "nshift", "vcn"),
-       ("XRvcne", "0.5u", "37.745u", 9, "vcn", "vcne"),
-       ("XRhv", "0.5u", "9.635u", 1, "ibhv", "vhv"),
-       ("XRsa", "0.5u", "31.56u", 5, "ibhv", "sa"),
-       ("XRsb", "0.5u", "31.395u", 5, "ibhv", "sb"),
-       ("XRpa", "0.5u", "38.135u", 1, "pa", "na"),
+RES = [("XRhv", "0.5u", "9.635u", 1, "ibhv", "vhv"),
        ("XRdc", "0.5u", "35.83u", 7, "eac", "vac")]
 Y_RES = 55.0
 x = X_N_END + 2.0
@@ -445,13 +400,7 @@ def mim_square(size, x, y):
 GAP = 5.0
 x = LEFT_MIN[0] + 0.6
 
-# the 20 pF integrator in four units, since one MIM may not exceed 5625 um2
-span = mim_square(57.5, x, Y_MIM)
-bottom_tab("vss", x + 20.0)
-top_tab("vcnd", x + 30.0, width=1.2)
-x += span + 1.2 + GAP
-
-for net, size, offsets in (("vcne", 58, (20.0, 30.0)), ("vcn", 30, (6.0, 14.0)), ("vhv", 20, (4.0, 12.0))):
+for net, size, offsets in (("vhv", 20, (4.0, 12.0)),):
     mim(size, x, Y_MIM)
     bottom_tab("vss", x + offsets[0])
     top_tab(net, x + offsets[1])
@@ -467,7 +416,7 @@ X_RIGHT = max(X_RES_END, x_ac + span + 0.6)
 
 
 # TRACKS
-PORTS = ("vcn", "eac", "vac", "ib", "ibhv")
+PORTS = ("eac", "vac", "ibhv")
 for net, xs in taps.items():
     if not xs:
         continue

@@ -524,8 +524,8 @@ def test_ramp_post_clean(tmp_path):
     done = post("ramp.py", tmp_path)
     assert done.returncode == 0, done.stderr
     assert figures(done.stdout) == pytest.approx({
-        "false_fires": 0, "edge_fires": 0, "noise_fires": 0, "ramp_margin_mv": 6.8, "noise_mv": 1.2,
-        "threshold_mv": 712.8, "baseline_mv": 702.8, "residual_mv": 3.2})
+        "false_fires": 0, "edge_fires": 0, "noise_fires": 0, "ramp_margin_mv": 6.8, "noise_margin_mv": 0.8,
+        "noise_mv": 1.2, "threshold_mv": 712.8, "baseline_mv": 702.8, "residual_mv": 3.2})
 
 
 @pytest.mark.parametrize("settings, fires, edges", [
@@ -552,6 +552,14 @@ def test_ramp_post_residual_of_the_higher_end(tmp_path):
     found = figures(post("ramp.py", tmp_path).stdout)
     assert found["residual_mv"] == pytest.approx(0.5)
     assert found["ramp_margin_mv"] == pytest.approx(9.5)
+
+
+@pytest.mark.parametrize("noise, peaks_mv", [(("1.2", "1.3"), (705.0, 706.0)), (("1.3", "1.2"), (706.0, 705.0))])
+def test_ramp_post_noise_margin_of_the_worse_end(tmp_path, noise, peaks_mv):
+    ramp_run(tmp_path, noise=noise, peaks_mv=peaks_mv)
+    found = figures(post("ramp.py", tmp_path).stdout)
+    assert found["noise_margin_mv"] == pytest.approx(0.3)
+    assert found["false_fires"] == 0
 
 
 @pytest.mark.parametrize("noise", [(None, "1.2"), ("1.2", None), ("nan", "1.2"), ("1.2", "x")])

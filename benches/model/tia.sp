@@ -6,7 +6,7 @@ Ibias_lv 0 ibias_lv 10u
 Vref_t vref_t 0 0.70
 Vref_e vref_e 0 0.30
 
-Xbias ibias_hv ibias_lv vbp vbpc vac ib_mir ib_mirhv ib_tt ib_te ib_ct ib_ce ib_rs ib_pd vdd33 vdd12 0 bias
+Xbias ibias_hv ibias_lv vbp vbpc vac ib_mirhv ib_tt ib_te ib_ct ib_ce ib_rs ib_pd vdd33 vdd12 0 bias
 Xtia_t tin vref_t tout ib_tt vdd12 0 tia_timing
 Xtia_e ein vref_e eout ib_te vdd12 0 tia_energy
 

@@ -66,14 +66,17 @@ def main():
 
     # FIGURES
     # Threshold, baseline and noise are those of the end with the smaller margin, and a ramp that
-    # stays below its baseline leaves no residual.
+    # stays below its baseline leaves no residual. The noise margin is what the margin keeps beyond
+    # five times the rms noise, the smaller of the two ends.
     false_fires = sum(result["fires"] for result in results)
     edge_fires = sum(result["edges"] for result in results)
     closest = min(results, key=lambda result: result["margin"])
+    noise_margin = min(result["margin"] - NOISE_MARGIN * result["noise"] for result in results)
     print(f"false_fires = {false_fires}")
     print(f"edge_fires = {edge_fires}")
     print(f"noise_fires = {false_fires - edge_fires}")
     print(f"ramp_margin_mv = {closest['margin']:.4f}")
+    print(f"noise_margin_mv = {noise_margin:.4f}")
     print(f"noise_mv = {closest['noise']:.4f}")
     print(f"threshold_mv = {closest['threshold']:.3f}")
     print(f"baseline_mv = {closest['baseline']:.3f}")

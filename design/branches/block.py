@@ -26,16 +26,14 @@ Vvac vac 0 1.8
 Iidle vdd33 drain 0.6m
 Isub vdd33 tin 0.6m
 Iac vdd33 eac 24u
-Iib_mir vdd12 ib_mir 10u
 Iib_hv vdd33 ib_hv 10u
 Iib_tt vdd12 ib_tt 10u
 Iib_te vdd12 ib_te 10u
-Xmirror drain tcopy eac ein vcn ib_mir ib_hv vac 0 mirror
+Xmirror drain tcopy eac ein ib_hv vac 0 mirror
 Vprobe tcopy tin 0
 Xtia_t tin vref_t tout ib_tt vdd12 0 tia_timing
 Xtia_e ein vref_e eout ib_te vdd12 0 tia_energy
 Xw_drain drain 0 cparasitic c=150f
-Xw_vcn vcn 0 cparasitic c=100f
 Xw_tin tin 0 cparasitic c=60f
 Xw_ein ein 0 cparasitic c=60f
 Xl_tout tout 0 cparasitic c=50f

@@ -7,7 +7,7 @@ ROOT = pathlib.Path(__file__).resolve().parents[2]
 sys.path.insert(0, str(ROOT))
 from kiesipm import ngspice
 
-NODES = ["drain", "xmirror.vcnd", "xmirror.nd", "xmirror.nt", "vcn", "xmirror.vhv", "tin", "tout", "eout",
+NODES = ["drain", "xmirror.nd", "xmirror.nt", "xmirror.ne", "xmirror.vhv", "tin", "tout", "eout",
          "xtia_t.high", "in", "vtrim_f", "xrestorer.vc", "xrestorer.fa", "xrestorer.fb", "xrestorer.tail2",
          "xrestorer.so", "xrestorer.por", "xpedestal.x", "xpedestal.ncg", "xpedestal.gf"]
 

@@ -16,9 +16,9 @@ def deck(corner, charge):
 {ngspice.channel_netlist()}Xq cathode junction charge q={charge} t0=2u
 .options method=gear reltol=1e-4
 .control
-save xdut.tin xdut.tout xdut.vcn xdut.xmirror.vcne xdut.xmirror.vcnd
+save xdut.tin xdut.tout xdut.drain xdut.xmirror.nd
 tran 0.1n 2.4u 1.95u
-wrdata dip.txt v(xdut.tin) v(xdut.tout) v(xdut.vcn) v(xdut.xmirror.vcne) v(xdut.xmirror.vcnd)
+wrdata dip.txt v(xdut.tin) v(xdut.tout) v(xdut.drain) v(xdut.xmirror.nd)
 .endc
 .end
 """
@@ -35,6 +35,5 @@ for corner in sys.argv[2:] or ["tt"]:
     below = time[tin < 0.6]
     span = (below[-1] - below[0]) * 1e9 if below.size else 0.0
     print(f"{corner} {charge * 1e12:g} pC: tin idle {idle[0]:.3f} V, lowest {tin[low]:.3f} V at {(time[low] - 2e-6) * 1e9:.1f} ns,"
-          f" below 0.6 V for {span:.1f} ns, vcn swing {1e3 * (data[:, 5].max() - data[:, 5].min()):.1f} mV,"
-          f" vcne swing {1e3 * (data[:, 7].max() - data[:, 7].min()):.2f} mV, vcnd swing {1e3 * (data[:, 9].max() - data[:, 9].min()):.2f} mV,"
+          f" below 0.6 V for {span:.1f} ns, mirror input up to {data[:, 5].max():.3f} V, unit gates up to {data[:, 7].max():.3f} V,"
           f" tout after 300 ns {numpy.interp(2.3e-6, time, data[:, 3]) - idle[1]:+.4f} V")

@@ -43,9 +43,8 @@ Bidle vdd33 drain {hv_source("drain", "0.6m")}
 Bsub vdd33 tin {hv_source("tin", "0.6m")}
 Bac vdd33 eac {hv_source("eac", "24u")}
 Bib_hv vdd33 ib_hv {hv_source("ib_hv", "10u")}
-Bib_mir vdd12 ib_mir {lv_source("ib_mir", "10u")}
 Bib_tt vdd12 ib_tt {lv_source("ib_tt", "10u")}
-Xmirror drain tin eac ein vcn ib_mir ib_hv vac 0 mirror
+Xmirror drain tin eac ein ib_hv vac 0 mirror
 Xtia_t tin vref_t tout ib_tt vdd12 0 tia_timing
 Xw_drain drain 0 cparasitic c=150f
 Xw_tin tin 0 cparasitic c=60f
@@ -53,7 +52,7 @@ Xeout ein 0 cap_cmim w=20u l=20u
 .options method=gear reltol=1e-4
 .control
 tran 10n 25u 0 10n
-wrdata powerup.txt v(tin) v(tout) v(drain) v(xmirror.vcnd) v(vcn) v(vdd12) v(xtia_t.high)
+wrdata powerup.txt v(tin) v(tout) v(drain) v(xmirror.nd) v(xmirror.vhv) v(vdd12) v(xtia_t.high)
 .endc
 .end
 """
@@ -68,4 +67,5 @@ for corner in sys.argv[1:] or ["ss_cold"]:
         peak = numpy.argmax(tin)
         end = data[-1, 1::2]
         print(f"{corner} {case}: timing input peak {tin[peak]:.3f} V at {time[peak] * 1e6:.2f} us,"
-              f" at the end tin {end[0]:.3f} V, tout {end[1]:.3f} V, drain {end[2]:.3f} V, vcnd {end[3]:.3f} V, vcn {end[4]:.3f} V")
+              f" at the end tin {end[0]:.3f} V, tout {end[1]:.3f} V, drain {end[2]:.3f} V, nd {end[3]:.3f} V, vhv {end[4]:.3f} V,"
+              f" highest drain {data[:, 5].max():.3f} V")

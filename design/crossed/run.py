@@ -15,7 +15,7 @@ WORKERS = 4
 # Process, supplies, temperature and passives that no locked corner combines.
 CROSSINGS = {
     "ss_cold_bcs": ("ss", 1.08, 2.97, -20, "bcs"),
-    "ff_hot_low": ("ff", 1.08, 2.97, 85, "wcs"),
+    "ff_hot_high_bcs": ("ff", 1.32, 3.63, 85, "bcs"),
     "sf_hot_low_wcs": ("sf", 1.08, 2.97, 85, "wcs"),
     "sf_cold_high_bcs": ("sf", 1.32, 3.63, -20, "bcs"),
     "fs_cold_high_bcs": ("fs", 1.32, 3.63, -20, "bcs"),

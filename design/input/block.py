@@ -42,14 +42,14 @@ Rs in junction 2
 Cd junction cathode {sensor_pf}p
 
 * INPUT STAGE
-Xbias ibias_hv ibias_lv vbp vbpc vac ib_mir ib_mirhv ib_tt ib_te ib_ct ib_ce ib_rs ib_pd vdd33 vdd12 vss bias
+Xbias ibias_hv ibias_lv vbp vbpc vac ib_mirhv ib_tt ib_te ib_ct ib_ce ib_rs ib_pd vdd33 vdd12 vss bias
 Vprobe_aux vdd33 vdd33_aux 0
 Xaux vtrim in {aux_out} vdd33_aux vss aux_amp
 Xrgc in gate drain tin eac vbp vbpc vdd33 vss rgc
 
 * LOADS
 .include {ROOT}/cells/mirror.spice
-Xmirror drain tcopy eac ein vcn ib_mir ib_mirhv vac vss mirror
+Xmirror drain tcopy eac ein ib_mirhv vac vss mirror
 Vtcopy tcopy tin 0
 Vein ein 0 0.3
 Vtin tin 0 0.7
@@ -63,7 +63,7 @@ Vce ib_ce 0 0.5
 OP_PRINT = ["v(in)", "v(gate)", "v(drain)", "v(vbp)", "v(vbpc)", "v(vac)", "v(xrgc.ib_mid)",
             "v(xaux.vbn)", "v(xaux.vbp)", "v(xaux.vbnc)", "v(xaux.vbpc)", "v(xaux.fold_n)", "v(xaux.sink_n)",
             "v(xaux.tail)", "v(xaux.diode)",
-            "v(eac)", "v(ib_mir)", "v(ib_mirhv)", "i(vprobe_aux)", "i(vsup33)", "i(vsup12)", "i(vtin)", "i(vtcopy)", "i(vtt)"]
+            "v(eac)", "v(ib_mirhv)", "i(vprobe_aux)", "i(vsup33)", "i(vsup12)", "i(vtin)", "i(vtcopy)", "i(vtt)"]
 DEVICES = {"xrgc.xm1": "pmos", "xrgc.xmib_src": "pmos", "xrgc.xmib_cas": "pmos", "xrgc.xmsub_src": "pmos",
            "xrgc.xmsub_cas": "pmos", "xrgc.xmie_src": "pmos", "xaux.xmin_n0": "nmos", "xaux.xmtail": "nmos",
            "xaux.xmsrc_n": "pmos", "xaux.xmcas_n": "pmos", "xaux.xmncas_n": "nmos", "xaux.xmsink_n": "nmos",

@@ -10,11 +10,11 @@ Xsensor anode cathode junction sipm
 Vprobe_in anode in 0
 Xq cathode junction charge q={charge_pc*1e-12} t0=2u
 
-Xbias ibias_hv ibias_lv vbp vbpc vac ib_mir ib_mirhv ib_tt ib_te ib_ct ib_ce ib_rs ib_pd vdd33 vdd12 0 bias
+Xbias ibias_hv ibias_lv vbp vbpc vac ib_mirhv ib_tt ib_te ib_ct ib_ce ib_rs ib_pd vdd33 vdd12 0 bias
 Xpedestal vtrim vtrim_f tin ib_pd vdd33 vdd12 0 pedestal
 Xaux vtrim_f in gate vdd33 0 aux_amp
 Xrgc in gate drain tin eac vbp vbpc vdd33 0 rgc
-Xmirror drain tin eac ein vcn ib_mir ib_mirhv vac 0 mirror
+Xmirror drain tin eac ein ib_mirhv vac 0 mirror
 
 * TIA INPUTS HELD
 * Both TIA inputs sit at their virtual grounds, so the sources take the branch currents.

@@ -66,7 +66,7 @@ def simulate(folder, corner, model, charge, vth_e):
         "reset", "save eout out_e", f"tran 0.5n {STOP_S} 0 0.5n", "wrdata energy.txt eout out_e", ".endc",
         ".end", ""])
     run = folder / f"q{charge:g}"
-    ngspice.run(deck, run, name="tot", timeout=300)
+    ngspice.run(deck, run, name="tot")
     time, eout, out_e = measure.read_columns(run / "energy.txt", 2)
     baseline = measure.level(time, eout, START_S - BASELINE_S, START_S)
     return time, eout - baseline, out_e, vdd

@@ -17,7 +17,7 @@ from kiesipm import measure  # noqa: E402
 
 import plotting  # noqa: E402
 
-CORNERS = ["tt", "ss_hot", "ss_cold", "ff_cold"]
+CORNERS = ["tt", "ss_hot", "ss_cold", "ff_cold", "ff_hot"]
 CHARGES_PC = [1, 2, 5, 10, 20, 50, 100]
 LIMIT_PCT = 1.0
 

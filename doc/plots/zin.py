@@ -18,9 +18,9 @@ from kiesipm import measure  # noqa: E402
 
 import plotting  # noqa: E402
 
-CORNERS = ["tt", "ss_hot", "ss_cold", "ff_cold"]
+CORNERS = ["tt", "ss_hot", "ss_cold", "ff_cold", "ff_hot"]
 TRIMS = ["1.70", "1.95", "2.20"]
-COLOURS = ["tab:blue", "tab:red", "tab:cyan", "tab:green"]
+COLOURS = ["tab:blue", "tab:red", "tab:cyan", "tab:green", "tab:orange"]
 STYLES = ["-", "--", ":"]
 LOW_HZ = 1e6
 HIGH_HZ = 25e6

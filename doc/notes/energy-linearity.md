@@ -58,3 +58,10 @@ RE is now 18.4 kOhm and CE 2.75 pF, so tau_E stays 49 ns. With the extracted cor
 ss_hot gives 545.6 mV of full scale (9% above the row) and 0.214% INL, and ff_cold, the corner
 with the largest gain, 583.5 mV on the schematic core, which keeps the output under 0.89 V at
 1.32 V. The project row `full_scale_margin` holds 525 mV at every corner.
+
+## Superseded
+
+The plain cascode mirror (design note on the mirror copy ratio at hot, fast corners) has no `vcn`
+or `vcne` line. Its cascodes take their gates from the mirror input, a low-impedance node, and
+`linearity` on the schematic (`signoff sim`) gave 0.216% INL at tt, 0.227% at ss_cold and 0.247%
+at ff_hot, with the timing cascode out of saturation at the 100 pC peak at ss_cold.

@@ -65,3 +65,9 @@ The `baseline` testbench reads a shift of 1.29 mV (tt), 0.73 mV (ss_cold), 1.82 
   while the diode cascode is in triode. Benches that start from the operating point do not see this.
 - The servo's random offset adds to the mirror's own mismatch at about 12 mV of baseline per mV.
   The trigger and ramp rows over mismatch samples have not been rerun.
+
+## Superseded
+
+The servo, its start-up device and the `vcn` line were removed when the mirror became a plain
+cascode, because at ff process and 85 C the diode cascode had no room left (design note on the
+mirror copy ratio at hot, fast corners).

@@ -28,3 +28,9 @@ ss_cold, because of its higher threshold with body effect.
 
 The figures after the fix are from `signoff sim signoff/kiesipm.toml startup` at each corner on
 the schematic (ss_cold also with the extracted core, 0.96 V and 1.12 V).
+
+## Superseded
+
+XMst is gone since the mirror became a plain cascode (design note on the mirror copy ratio at hot,
+fast corners). The diode-connected cascode and bottoms now hold the mirror input within two Vgs at
+every current, so no gate line has to rise first. The `powerup_drain` row still holds it.

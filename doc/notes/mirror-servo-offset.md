@@ -29,3 +29,8 @@ bottom Vds the diode leg carries 587 uA and the timing copy 576 uA, while Isub a
 only 0.8 uA, and the timing TIA's input sits 18 mV above `vref_t`. That is more than the 36 mV
 sigma of the plan and uses much of the timing comparator's input range (465 mV to 920 mV). We
 have not yet split the 11 uA among the bottom units and the cascodes.
+
+## Superseded
+
+The servo is gone since the mirror became a plain cascode (design note on the mirror copy ratio at
+hot, fast corners), and with it this offset.
