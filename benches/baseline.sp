@@ -17,7 +17,7 @@ let level_170_mv = level_low * 1e3
 set low_mv = $&level_170_mv
 print level_170_mv
 op
-let restorer_170_ua = (@n.xdut.xrestorer.xmfix.nsg13_lv_pmos[ids] - @n.xdut.xrestorer.xmo.nsg13_lv_nmos[ids]) * 1e6
+let restorer_170_ua = (@n.xdut.xrestorer.xms.nsg13_lv_pmos[ids] - @n.xdut.xrestorer.xmk.nsg13_lv_nmos[ids]) * 1e6
 print restorer_170_ua
 
 * HIGH END
@@ -28,7 +28,7 @@ let level_220_mv = level_high * 1e3
 set high_mv = $&level_220_mv
 print level_220_mv
 op
-let restorer_220_ua = (@n.xdut.xrestorer.xmfix.nsg13_lv_pmos[ids] - @n.xdut.xrestorer.xmo.nsg13_lv_nmos[ids]) * 1e6
+let restorer_220_ua = (@n.xdut.xrestorer.xms.nsg13_lv_pmos[ids] - @n.xdut.xrestorer.xmk.nsg13_lv_nmos[ids]) * 1e6
 print restorer_220_ua
 
 let shift_mv = abs($high_mv - $low_mv)

@@ -19,10 +19,10 @@ Xq9 cathode junction charge q=100f t0=12u
 
 .control
 * RESTORER CORRECTION
-* The net current that the restorer and the pedestal's DC compensation put into the timing input,
-* which is the baseline offset that they take out.
+* The net current that the restorer puts into the timing input, which is the baseline offset that
+* it takes out.
 op
-let restorer_ua = (@n.xdut.xrestorer.xmfix.nsg13_lv_pmos[ids] - @n.xdut.xrestorer.xmo.nsg13_lv_nmos[ids]) * 1e6
+let restorer_ua = (@n.xdut.xrestorer.xms.nsg13_lv_pmos[ids] - @n.xdut.xrestorer.xmk.nsg13_lv_nmos[ids]) * 1e6
 print restorer_ua
 
 save v(xdut.tout) v(out_t)

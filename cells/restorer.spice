@@ -51,33 +51,46 @@ XMc dc ta tail2 vss sg13_lv_nmos w=4u l=16u $ 4.5 nA a side, its gm with the pre
 XMd dd tb tail2 vss sg13_lv_nmos w=4u l=16u $ matches XMc
 XMpc nc nc vdd12 vdd12 sg13_lv_pmos w=4u l=8u $ mirror load
 XMpd vc nc vdd12 vdd12 sg13_lv_pmos w=4u l=8u $ matches XMpc
-XCint vc vss cap_cmim w=115u l=115u $ 20 pF, referred to ground as the sink's source
+XCint1 vc vdd12 cap_cmim w=66.4u l=66.4u $ three of 6.6 pF make 20 pF, each under the kit's 5625 um2 per MIM
+XCint2 vc vdd12 cap_cmim w=66.4u l=66.4u
+XCint3 vc vdd12 cap_cmim w=66.4u l=66.4u
 
 * FAST SETTLE
-* After the 1.2 V supply rises, por follows it and decays through 1 MOhm, which adds a much
-* larger integrator tail for about 10 us. It settles a start far off the balance point, where the
-* normal tail would need about a millisecond to slew the 20 pF.
-XCpor_up vdd12 por cap_cmim w=81.6u l=81.6u $ 10 pF, lifts por with the supply
-XCpor por vss cap_cmim w=81.6u l=81.6u $ 10 pF, about 10 us with XRpor
-XRpor por vss vss rppd w=0.5u l=1920u $ 1 MOhm
+* After the 1.2 V supply rises, por jumps to three quarters of it and decays through 1 MOhm, which
+* adds a much larger integrator tail for about 10 us. It settles a start far off the balance point,
+* where the normal tail would need about a millisecond to slew the 20 pF.
+XCpor_up1 vdd12 por cap_cmim w=57.7u l=57.7u $ 5 pF units, three up and one down
+XCpor_up2 vdd12 por cap_cmim w=57.7u l=57.7u
+XCpor_up3 vdd12 por cap_cmim w=57.7u l=57.7u
+XCpor por vss cap_cmim w=57.7u l=57.7u
+XRpor por vss vss rppd w=0.5u l=1920u $ 1 MOhm, 20 us with the four units
 XMfs tail2 por nfast vss sg13_lv_nmos w=1u l=0.5u $ switch, off with por at ground
 XMf nfast ib vss vss sg13_lv_nmos w=1.5u l=2.5u $ about 600 nA
 
 * OUTPUT
-* A steered sink against a steady source, so the loop can both add and take current at the timing
-* input: 0 to about 95 uA into the sink against 50 uA from the source. The timing input swings by
-* about 8 mV in a 100 fC pulse, so the sink is cascoded and the source is long, to keep their
-* conductance and capacitance from taking signal charge.
-XMoc tin vcr nmo vss sg13_lv_nmos w=20u l=0.5u ng=2 $ cascode, 2.5 uA/um keeps its Vgs near 0.5 V and XMo saturated
-XMo nmo vc so vss sg13_lv_nmos w=20u l=1u ng=2 $ 50 uA at balance, wide so that at ss_cold its gate still reaches 95 uA below 0.93 V
-XRo so vss vss rppd w=2u l=30.8u $ 4 kOhm, 0.2 V, brings its noise current near that of the resistor
-XMfix tin pg sfix vdd12 sg13_lv_pmos w=50u l=2u ng=5 $ 50 uA, five times the gate line's diode, long for a high output resistance
-XRfix vdd12 sfix vss rppd w=2.5u l=19.2u $ 2 kOhm, 0.1 V as the diode's own resistor
+* A steered PMOS source against a steady cascoded sink. Each end of the range is one device at its
+* limit: the source turned off with vc at the supply, or fully on with vc at its low end. The
+* integrator capacitor is referred to vdd12, so the source's gate follows supply ripple.
+XMs tin vc ss vdd12 sg13_lv_pmos w=120u l=1u ng=12 $ about 30 uA at balance, wide so that 0.5 V of gate drive gives 60 uA at ss_hot
+XRs vdd12 ss vss rppd w=2u l=26.9u $ 3.5 kOhm, 0.1 V at balance, leaves 0.28 V across the source at 1.08 V
+XMkc tin vcr nk vss sg13_lv_nmos w=10u l=0.5u ng=2 $ cascode, keeps the sink's conductance off the timing input
+XMk nk kf sk vss sg13_lv_nmos w=18u l=2u ng=2 $ 22 uA, four and a half times XMkd
+XRk sk vss vss rppd w=0.5u l=23.1u $ 12 kOhm, 0.27 V, brings its noise current near that of the resistor
+
+* SINK GATE
+* The sink's reference copies the noisy PMOS gate line, so its gate is filtered near 100 kHz. A slower
+* filter would bring the sink up after the fast-settle window has closed.
+XMkp kg pg skp vdd12 sg13_lv_pmos w=5u l=2u $ 5 uA, half the gate line's diode
+XRkp vdd12 skp vss rppd w=0.5u l=38.4u $ 20 kOhm, 0.1 V as the line's own resistor
+XMkd kg kg skd vss sg13_lv_nmos w=4u l=2u $ reference diode at the sink's density
+XRkd skd vss vss rppd w=0.5u l=104u $ 54 kOhm, the same drop as XRk
+XRkf kg kf vss rppd w=0.5u l=384u $ 200 kOhm
+XCkf kf vss cap_cmim w=73u l=73u $ 8 pF, 5329 um2, 1.6 us with XRkf
 
 * CASCODE GATE
 XMcbp vcr pg scb vdd12 sg13_lv_pmos w=2u l=2u $ 2 uA from the PMOS gate line
 XRcbp vdd12 scb vss rppd w=0.5u l=96u $ 50 kOhm, 0.1 V as the line's own resistor
-XRcb vcr ncb vss rppd w=0.5u l=192u $ 100 kOhm lifts the cascode gate 0.2 V above the diode
-XMcb ncb ncb vss vss sg13_lv_nmos w=1u l=4u $ diode near 0.7 V at 2 uA
+XRcb vcr ncb vss rppd w=0.5u l=529u $ 275 kOhm holds the sink's drain 0.55 V up, under the timing input
+XMcb ncb ncb vss vss sg13_lv_nmos w=1u l=0.5u $ replica of XMkc at its density
 
 .ends restorer

@@ -9,7 +9,7 @@ from kiesipm import ngspice
 
 NODES = ["drain", "xmirror.nd", "xmirror.nt", "xmirror.ne", "xmirror.vhv", "tin", "tout", "eout",
          "xtia_t.high", "in", "vtrim_f", "xrestorer.vc", "xrestorer.fa", "xrestorer.fb", "xrestorer.tail2",
-         "xrestorer.so", "xrestorer.por", "xpedestal.x", "xpedestal.ncg", "xpedestal.gf"]
+         "xrestorer.ss", "xrestorer.por", "xpedestal.x", "xpedestal.ncg", "xpedestal.gf"]
 
 
 def deck(corner, vtrim):
@@ -19,7 +19,7 @@ def deck(corner, vtrim):
 {ngspice.channel_netlist()}.control
 op
 print {probes} v.xdut.vprobe_tcopy#branch
-print @n.xdut.xrestorer.xmo.nsg13_lv_nmos[ids] @n.xdut.xrestorer.xmfix.nsg13_lv_pmos[ids] @n.xdut.xrestorer.xmt2a.nsg13_lv_nmos[ids] @n.xdut.xrestorer.xmt1.nsg13_lv_nmos[ids] @n.xdut.xrestorer.xmfa.nsg13_lv_pmos[ids]
+print @n.xdut.xrestorer.xmk.nsg13_lv_nmos[ids] @n.xdut.xrestorer.xms.nsg13_lv_pmos[ids] @n.xdut.xrestorer.xmt2a.nsg13_lv_nmos[ids] @n.xdut.xrestorer.xmt1.nsg13_lv_nmos[ids] @n.xdut.xrestorer.xmfa.nsg13_lv_pmos[ids]
 print @n.xdut.xpedestal.xmout.nsg13_lv_pmos[ids] @n.xdut.xpedestal.xmcomp.nsg13_lv_nmos[ids] @n.xdut.xpedestal.xmi0.nsg13_lv_nmos[ids]
 .endc
 .end

@@ -13,7 +13,7 @@ CORES = 2
 
 # RANGE AT TT
 # From the DC sweep of the restorer alone in the design note on the timing restorer.
-RANGE_UA = (-16.7, 51.4)
+RANGE_UA = (-25.2, 94.3)
 DARK_UA = 5.0
 
 OUT = ROOT / "build" / "restorer_offset"

@@ -21,3 +21,7 @@ The restorer's sink is cascoded (20 um / 0.5 um cascode on a gate 0.3 V above a 
 and its steady source is a 2 um long device. The pedestal's output pair uses 2 um long devices.
 The peak at ss_hot came back to 17.7 mV and the SNR to 20.96 dB (schematic, `signoff sim ... snr`);
 the remaining loss is the added noise of the two blocks, about 5% of the output noise power.
+
+The restorer's output has since changed to a steered PMOS source against a fixed, cascoded sink
+(design note on the timing restorer). In the restorer's block stand-in it presents 1.7 uS to 2.2 uS
+and about 90 fF to the timing input, against 2.6 uS to 8.5 uS and 191 fF to 343 fF before.
