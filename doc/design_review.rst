@@ -6,7 +6,9 @@ hand. They worked concrete cases by hand arithmetic and reported faults they cou
 below gives the failing case, its severity, what the plan now does about it, and the bench that
 covers it. A second reading added case 9, which was also found by arithmetic only. The first cut
 on transistors was then reviewed from its netlists and runs, with one more reading of the revised
-plan, which gave cases 10 to 18. Cases 19 and 20 were met while closing the corners.
+plan, which gave cases 10 to 18. Cases 19 and 20 were met while closing the corners. The channel
+with its core extracted and the plan for a fifth corner were then read once more, which gave
+cases 21 to 31.
 
 .. list-table::
    :header-rows: 1
@@ -171,3 +173,79 @@ plan, which gave cases 10 to 18. Cases 19 and 20 were met while closing the corn
      - fails ``startup`` off the locked corners
      - The power-on delay's resistor doubled to 2 MOhm; ``startup`` settles in 6.60 us there.
      - ``make crossed`` (crossing ``ss_cold_bcs``)
+   * - 21
+     - ff process, 85 C, 1.08 V and 2.97 V, wcs. The mirror input falls to 0.24 V, the diode
+       leg's servo rails, the timing copy carries 638 uA against 599 uA of Isub, and the restorer
+       runs out of range: the baseline stands 62 mV above ``vref_t``, and 5 uA of dark current
+       would hold the timing comparator.
+     - fails the baseline rows at a condition the specification allows
+     - Locked corner ``ff_hot``. The mirror is a plain cascode, every cascode gate on the mirror
+       input, so each copy drains at the diode's own Vgs (design note on the mirror copy ratio at
+       hot, fast corners). The restorer's need at ``ff_hot`` is 5.7 uA.
+     - every row at ``ff_hot``; ``make crossed`` at ff, 85 C, 1.32 V, bcs
+   * - 22
+     - ``ramp`` at ss_hot passes by 0.16 mV, and at ``ff_hot`` it fails (6.85 mV against
+       7.17 mV, SNR 20.5 dB).
+     - a locked row at risk
+     - The plain cascode mirror and the quieter restorer raise the SNR; the ramp bench prints
+       its noise margin, and the project holds SNR to 21.5 dB and that margin to 1 mV.
+     - ``snr_margin`` and ``ramp_noise_margin`` rows at every corner
+   * - 23
+     - A channel four sigma low at ss_cold needs -13.3 uA against the restorer's -10.7 uA, and
+       the range table counted dark current on both sides.
+     - the baseline is lost on the mismatch tail at ss_cold
+     - The restorer is a steered PMOS source against a fixed cascoded sink, with -22.5 uA or
+       beyond at every corner; dark current counts on its one side.
+     - ``make spread`` at ss_cold, ss_hot and ``ff_hot``, and its record
+   * - 24
+     - ``startup`` with vdd33 ramped over 10 us: the pedestal's bypass lets go at 26.9 us, after
+       the bench's 25 us record.
+     - the row does not see the release
+     - The bench runs to 40 us with its judgement unchanged and prints the release time and the
+       step of ``in`` across it.
+     - ``release_step`` row (1 mV) on ``startup``
+   * - 25
+     - The energy-copy fault edits only the mirror's schematic, which the channel no longer
+       simulates, and no row bounds the energy gain from above.
+     - a fault entry that can never fire
+     - A short ``energy_gain`` bench and row with both bounds; the fault edits the schematic and
+       the layout script together and rebuilds the extraction.
+     - ``energy_copy_ratio`` and ``energy_re_digit`` faults, caught by ``energy_gain``
+   * - 26
+     - Once ``tia_energy`` is drawn, the RE fault's schematic-only patch stops reaching the
+       simulation.
+     - the fault would go uncaught after the drawing
+     - The patch must edit the layout script with the schematic when the cell is drawn.
+     - listed in the pending list until ``tia_energy`` is drawn
+   * - 27
+     - Seven MIM capacitors of the schematic cells exceed the kit's 5625 um2 per device.
+     - no drawn cell can hold them
+     - Split into units in ``pedestal``, ``restorer`` and ``tia_timing``; ``snr``, ``ramp``
+       and ``pedestal_residual`` were run again.
+     - DRC of the cells once drawn
+   * - 28
+     - CI took 32 minutes and 196 CPU-minutes at four corners, about 245 with a fifth, past a
+       2-core machine's limit.
+     - submissions would stop landing
+     - Fine time steps only where a figure needs them, pulses early in their records, and the
+       circuit faults on the short ``energy_gain`` bench.
+     - the sign-off run's wall time and CPU-minutes in the README
+   * - 29
+     - ``baseline`` reads the integrator's static error with the restorer in the loop, however
+       much of its range the trim uses.
+     - the row reads near zero whatever the trim costs
+     - The bench also prints the restorer's correction at both trim ends.
+     - ``baseline`` (``restorer_170_ua``, ``restorer_220_ua``)
+   * - 30
+     - Jitter at 1 pC: the Cramer-Rao bound with 1.33 nV/rtHz on 320 pF is 86 ps rms, and the best
+       leading edge at the 50 fC level about 220 ps, against 20 ps.
+     - a stretch row, out of reach by analysis
+     - None; the datasheet states the bound.
+     - ``jitter``, printed
+   * - 31
+     - The trim at 1.95 V with both supplies at zero: 3.44 mA flows from the trim pin into the
+       vdd33 rail through the NWell of the pedestal's power-up switch.
+     - back-powering at every power-up with the trim present
+     - The switch sits in its own NWell on the trim pin (design note on the trim pin with a
+       supply at zero).
+     - ``trim_current`` row (1 uA) with vdd33, vdd12 or both at zero

@@ -35,6 +35,28 @@ charge. We take the loss to come from those large-signal dynamics of the input s
 linear model does not carry. The transistors' INL (0.21% to 0.26%) has the same origin, while the
 model's INL over fine steps is near zero, so the model must not be used to predict INL.
 
+With the plain cascode mirror the loss at 100 pC grew to 2.5% (tt) and 2.7% (ff_hot) in the model
+bench (extracted core, `signoff sim`), against 3% allowed. We split it at ff_hot with the circuit
+of `design/model/copy.sp` run by hand (extracted core), filtering the two currents with the energy
+TIA's 50.6 ns pole and comparing each 100 pC peak with a hundred times the 1 pC peak. The energy
+TIA input was first held at `vref_e`, then driven by the TIA as built, then by an ideal amplifier
+for the diagnosis only:
+
+| signal | 100 pC peak against 100 times the 1 pC peak |
+|---|---|
+| current into the pin, filtered | 0.977 |
+| energy copy into the held TIA input, filtered | 0.970 |
+| energy TIA output, the TIA as built | 0.972 |
+| energy TIA output, an ideal amplifier with the kit's RE and CE | 0.972 |
+| energy TIA output, an ideal amplifier, resistor and capacitor | 0.970 |
+
+Most of the loss is already in the pin current, which rises faster than linear at 100 pC (its peak
+is 1.26 times the linear one) and gives back part of its charge later than the energy shaping
+reads it. The mirror adds about 0.7%, and the energy TIA and its RE and CE none. The pin current
+depends on the mirror through the input stage's drain, which now sits one cascode Vgs higher with
+the cascodes' gates on it. We have not split a run of the servo mirror the same way, so what made
+its loss smaller at tt (0.84%) is not known.
+
 ## Fit stall under the RE fault
 
 With RE drawn a tenth as long (the planted fault), the energy fit first ran `tau_m` to zero and
