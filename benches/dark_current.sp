@@ -30,7 +30,7 @@ set index = 0
 foreach dark 0 1 2.5 5
   alterparam dark_ua = $dark
   reset
-  tran 5n 6u 2.5u
+  tran 2n 6u 2.5u
   meas tran base_dark avg v(xdut.tout) from=2.5u to=2.9u
   let offset = abs(base_dark - 0.70) * 1e3
   echo dark $dark uA: baseline $&base_dark V

@@ -45,7 +45,7 @@ alter vth_t_src dc = $&threshold
 
 * PULSES
 * The probe pulse at 1 us falls before the record starts at 2.5 us.
-tran 5n 13u 2.5u
+tran 2n 13u 2.5u
 wrdata pulses.txt v(out_t)
 .endc
 .end

@@ -12,12 +12,17 @@ XMref nref vref tail vss sg13_lv_nmos w=32u l=1u ng=4 $ matches XMin
 XMld nref nref vdd12 vdd12 sg13_lv_pmos w=56u l=1u ng=8 $ gm/ID 10 at 75 uA
 XMlo out nref vdd12 vdd12 sg13_lv_pmos w=56u l=1u ng=8 $ matches XMld
 
-* OUTPUT POLE
-XCout out vss cap_cmim w=80u l=80u $ 9.6 pF, second pole for the best SNR at 100 fC
+* SHAPING
+* Cout and Cin put two poles in the loop besides RT CT. More Cin raises the SNR but lightens the
+* damping at ff_cold, where the model bench fits the timing branch with two real poles and stops
+* at a 25% miss. 1 pF with CT = 0.5 pF keeps that fit near 19%.
+XCout1 out vss cap_cmim w=56.6u l=56.6u $ 4.8 pF, two MIMs for 9.6 pF under the 5625 um2 limit
+XCout2 out vss cap_cmim w=56.6u l=56.6u $ 4.8 pF
+XCin in vss cap_cmim w=25.8u l=25.8u $ 1 pF
 
 * FEEDBACK
-XRt out in vss rppd w=1u l=77u $ 20 kOhm with the contact ends
-XCt out in cap_cmim w=18.3u l=18.3u $ 0.5 pF, keeps the 100 fC peak near 20 mV
+XRt out in vss rppd w=1u l=107.8u $ 28 kOhm, a 100 fC peak near 23 mV at ff_hot for the ramp noise margin
+XCt out in cap_cmim w=18.3u l=18.3u $ 0.5 pF, 14 ns with RT
 
 * LOW CLAMP
 XMclo vdd12 out in vss sg13_lv_nmos w=200u l=0.13u ng=40 $ L=0.13u for the most current per gate area, 2.3 mA needs about 0.5 V
@@ -25,8 +30,9 @@ XMclo vdd12 out in vss sg13_lv_nmos w=200u l=0.13u ng=40 $ L=0.13u for the most 
 * POWER-UP CLAMP
 * Isub can lift the input before the mirror sinks it. XMps senses the input one PMOS threshold
 * above vref and lifts the gate of XMcn, which sinks Isub. It needs neither vdd12 nor the bias,
-* and with the input at vref it is off.
-XMps high vref in in sg13_lv_pmos w=40u l=0.13u ng=8 $ 0.5 uA near 0.4 V above vref
+* and with the input at vref it is off. XMps is long because at L=0.13u it leaked 70 nA at
+* ff, 85 C, which held XMcn's gate at 70 mV and made the clamp a 15 kOhm shunt on the input.
+XMps high vref in in sg13_lv_pmos w=40u l=0.5u ng=8 $ long for 8 nA of leakage at ff_hot, still 0.5 uA a few tenths of a volt above vref
 XRpd high vss vss rppd w=0.5u l=1920u $ 1 MOhm pull-down
 XMcn in high vss vss sg13_lv_nmos w=200u l=0.13u ng=40 $ 0.6 mA with 0.5 V on its gate at ss_cold
 

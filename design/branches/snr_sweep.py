@@ -17,7 +17,8 @@ def side(capacitance):
 
 def timing_tia(cout, ct):
     text = (ROOT / "cells" / "tia_timing.spice").read_text()
-    text = re.sub(r"^XCout out vss cap_cmim w=\S+ l=\S+", f"XCout out vss cap_cmim w={side(cout)} l={side(cout)}", text, flags=re.M)
+    # Cout is two equal MIMs, each under the PDK's area limit.
+    text = re.sub(r"^(XCout\d) out vss cap_cmim w=\S+ l=\S+", lambda match: f"{match.group(1)} out vss cap_cmim w={side(cout / 2)} l={side(cout / 2)}", text, flags=re.M)
     return re.sub(r"^XCt out in cap_cmim w=\S+ l=\S+", f"XCt out in cap_cmim w={side(ct)} l={side(ct)}", text, flags=re.M)
 
 

@@ -13,7 +13,7 @@ sys.path.insert(0, str(ROOT))
 from kiesipm import ngspice  # noqa: E402
 
 INPUT_CELLS = ["bias", "aux_amp", "rgc"]
-OTHER_CELLS = ["mirror", "tia_timing", "tia_energy", "comparator_t", "comparator_e", "channel"]
+OTHER_CELLS = ["mirror", "pedestal", "restorer", "tia_timing", "tia_energy", "comparator_t", "comparator_e", "channel"]
 INVERTER = pathlib.Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice"
 
 

@@ -11,7 +11,7 @@ their charge.
 
 ## Fix
 
-- `trigger` and `dark_current` step at up to 5 ns through their pulse records, which only count
+- `trigger` and `dark_current` step at up to 2 ns through their pulse records, which only count
   comparator pulses. The records that set the thresholds keep 0.5 ns.
 - `ramp` steps at up to 200 ns through the trim ramp, whose figures are the highest timing output
   and the comparator's pulses.
@@ -19,7 +19,8 @@ their charge.
   point and start their records 50 ns before.
 - The circuit faults aim at the short `energy_gain` bench.
 
-At tt (extracted core, `signoff sim`, one run each, old settings against new):
+At tt (extracted core, `signoff sim`, one run each, old settings against new, with 5 ns in the
+pulse records of `trigger` and `dark_current`):
 
 | testbench | CPU time before | CPU time after | figures |
 |---|---|---|---|
@@ -30,7 +31,7 @@ At tt (extracted core, `signoff sim`, one run each, old settings against new):
 | `snr` | 81 s | 23 s | identical |
 | `jitter` | 211 s | 78 s | 449.7 ps against 449.3 ps |
 
-## Stall at a pulse's start
+## Stalls at 5 ns
 
 The first 30-seed spread at ss_cold (`make spread`) lost 3 of 30 seeds to "timestep too small"
 at the HV bias reference `ibias_hv`, each within 0.1 us after the start of a charge in the 5 ns
@@ -39,3 +40,10 @@ long step could cross the pulse's start. Run again by hand, seed 11 passed with 
 0.5 ns steps, with the same ten pulses at the same times within 1 ns. The charge model in
 `benches/sensor.spice` now carries a PWL source with a corner at the pulse's start, which puts a
 time point there, and seed 11 then passed with 5 ns steps and the same ten pulses.
+
+With the timing TIA's new shaping the 5 ns record stalled the same way at tt and ss_hot even with
+the marked start (at tt 40 ns after a pulse's start, where the comparator switches), and at ff_hot
+before it, and 5 pF of board capacitance on the bias input did not help at tt. With 2 ns those
+three runs and the three seeds of ss_cold passed (run by hand from their sign-off folders, with the
+marked start), so the pulse records now step at up to 2 ns. A `trigger` run then takes 80 s to
+90 s of CPU.

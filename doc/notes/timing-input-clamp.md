@@ -14,8 +14,8 @@ so it only worked once the amplifier was biased, and the input reached 1.34 V at
 The new clamp needs neither vdd12 nor the bias. A PMOS (XMps, gate `vref`, source and well at the
 input) lifts a node held down by 1 MOhm once the input is about 0.4 V above vref, and that node
 drives a 200 um NMOS (XMcn) that sinks Isub to ground. With the input at vref the sense PMOS has no
-gate drive, and the node sits below 1.2 mV at every corner, so the clamp adds no current or noise
-in use.
+gate drive, and the node sits below 1.2 mV at the four corners of the first cut, so the clamp adds
+no current or noise in use there.
 
 `design/branches/powerup.py` ramps the mirror and the timing TIA as the `startup` testbench ramps the
 channel, with the bias and the input stage as sources that turn on with their supplies:
@@ -29,6 +29,18 @@ channel, with the bias and the input stage as sources that turn on with their su
 
 The margin at ss_cold is only 40 mV. The `startup` figure on the whole channel should be read from
 that testbench.
+
+### Leakage at ff_hot
+
+At the fifth corner (ff, 85 C, low supplies) the sense PMOS, then 0.13 um long, leaked about 70 nA
+with the input at vref (operating point of the `snr` testbench on the schematic). That held the
+clamp's gate node near 70 mV, so XMcn drew 2 uA, and the clamp acted as a 15 kOhm shunt on the
+input below a few megahertz, which took about 11% of the 100 fC peak there. XMps is now
+0.5 um long and leaks 8 nA there. A 100 kOhm pull-down also removed the shunt, but `startup` at
+ss_cold then stopped on a timestep failure (see the note on the timing shaping attempts).
+
+With the long XMps, `signoff sim ... startup --corner ss_cold --schematic` gives a highest timing
+input of 1.12 V, against 1.14 V with the short one.
 
 ## Low clamp during large pulses
 
