@@ -60,3 +60,13 @@ def channel_netlist(skip=()):
     paths = [root / "benches" / "board.spice", root / "benches" / "sensor.spice"]
     paths += [path for path in sorted((root / "cells").glob("*.spice")) if path.stem not in skip]
     return "".join(f".include {path}\n" for path in paths + [stdcells])
+
+
+def noise_totals(path):
+    """Name and value of every vector of an ASCII raw file of ngspice's noise summary, duplicates kept."""
+    text = pathlib.Path(path).read_text().split("\n")
+    count = int(next(line for line in text if line.startswith("No. Variables")).split(":")[1])
+    start = text.index("Variables:")
+    names = [text[start + 1 + index].split()[1].removeprefix("v(").removesuffix(")") for index in range(count)]
+    values = " ".join(text[text.index("Values:") + 1:]).split()[1:count + 1]
+    return list(zip(names, (float(value) for value in values)))

@@ -74,16 +74,6 @@ def header(corner):
     return ngspice.header(corner) + ".option method=gear reltol=1e-4\n"
 
 
-def totals(folder):
-    """Name and value of every vector of the noise summary, duplicates kept."""
-    text = (folder / "totals.raw").read_text().split("\n")
-    count = int(next(line for line in text if line.startswith("No. Variables")).split(":")[1])
-    start = text.index("Variables:")
-    names = [text[start + 1 + index].split()[1].removeprefix("v(").removesuffix(")") for index in range(count)]
-    values = " ".join(text[text.index("Values:") + 1:]).split()[1:count + 1]
-    return list(zip(names, (float(value) for value in values)))
-
-
 def budget(folder, top):
     """Noise power by cell and by device, summed over each device's own noise terms.
 
@@ -92,7 +82,7 @@ def budget(folder, top):
     """
     part = re.compile(rf"^onoise_total_(.+)_({NOISE_PARTS})$")
     devices, cells, kinds = {}, {}, {}
-    for name, value in totals(folder):
+    for name, value in ngspice.noise_totals(folder / "totals.raw"):
         match = part.match(name)
         if not match:
             continue

@@ -37,15 +37,6 @@ def deck(corner):
     return f"{title}\n{ngspice.header(corner)}.option method=gear reltol=1e-4\n{rest}"
 
 
-def totals(folder):
-    text = (folder / "totals.raw").read_text().split("\n")
-    count = int(next(line for line in text if line.startswith("No. Variables")).split(":")[1])
-    start = text.index("Variables:")
-    names = [text[start + 1 + index].split()[1].removeprefix("v(").removesuffix(")") for index in range(count)]
-    values = " ".join(text[text.index("Values:") + 1:]).split()[1:count + 1]
-    return dict(zip(names, (float(value) for value in values)))
-
-
 def main():
     parser = argparse.ArgumentParser()
     parser.add_argument("--corner", default="tt")
@@ -62,7 +53,7 @@ def main():
     parts = "body|end|flicker|ibd|ibs|idid|ididedge|igd|igig|igs|rbulk|rdrain|rgate|rjund|rjuns|rsource|rwell|1overf|thermal"
     skip = re.compile(rf"_({parts})$")
     groups = {}
-    for name, value in totals(folder).items():
+    for name, value in dict(ngspice.noise_totals(folder / "totals.raw")).items():
         if not name.startswith("onoise_total_") or skip.search(name):
             continue
         key = re.sub(r"(\.xm\w+?_[pn])\d+\.", r"\1.", name[len("onoise_total_"):])
