@@ -18,7 +18,7 @@ from kiesipm import ngspice  # noqa: E402
 BENCH = ROOT / "benches" / "rgc_loop.sp"
 BUILD = ROOT / "build" / "sensor_range"
 NOTE = ROOT / "doc" / "notes" / "sensor-range.md"
-CORNERS = ["tt", "ss_hot", "ss_cold", "ff_cold"]
+CORNERS = ["tt", "ss_hot", "ss_cold", "ff_cold", "ff_hot"]
 WORKERS = 4
 MARGIN_DEG = 55.0
 TRIMS = 3

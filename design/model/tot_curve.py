@@ -21,7 +21,7 @@ BUILD = ROOT / "build" / "tot"
 OSDI = ROOT / "build" / "model" / "kiesipm.osdi"
 RECORD = ROOT / "doc" / "tot-curve.md"
 TABLE = ROOT / "doc" / "tot-curve.csv"
-CORNERS = ["tt", "ss_hot", "ss_cold", "ff_cold"]
+CORNERS = ["tt", "ss_hot", "ss_cold", "ff_cold", "ff_hot"]
 WORKERS = 2
 
 # CHARGES
