@@ -98,6 +98,26 @@ Not run with the present cell: `jitter`, `channel`, `events`, `dark_current`, `b
 other benches of the channel, the mismatch rows, the crossed corners and anything on the
 extracted core.
 
+## Jitter bound at 1 pC
+
+The series noise at `in` sets a floor under the timing jitter that no shaping can pass. The sensor
+turns a voltage noise e_n at `in` into a current noise e_n 2 pi f C_d at the timing input, and the
+charge pulse of the sensor model (rise 1 ns, decay 40 ns) has the spectrum
+Q / ((1 + j w tau_r)(1 + j w tau_d)). The Cramer-Rao bound on the arrival time of a known pulse in
+this noise is
+
+    sigma_t >= e_n C_d sqrt(tau_r + tau_d) / Q
+
+which is 0.0648 ps per pV/rtHz at 1 pC on 320 pF. With the aux amplifier's series noise from its
+design note (schematic, 1.17 nV/rtHz at 20 MHz to 1.33 nV/rtHz at 1 MHz at tt, 1.41 to 1.59 at
+ss_hot) the bound is 76 ps to 86 ps rms at tt and 91 ps to 103 ps at ss_hot. This is hand
+arithmetic on the simulated noise density, not a simulation. It counts only the series noise, so
+the shunt noise at the timing input (the mirror, IB, Isub, the restorer and the pedestal, about
+two thirds of the output noise in the budget above) raises it further. The 20 ps stretch row lies
+below it by a factor of four at least, so no shaping of this channel can meet it; a quieter input
+stage or a smaller sensor would be needed. The `jitter` bench prints the leading-edge estimate of
+the present shaping, which the datasheet gives beside the stretch row.
+
 ## Earlier cuts
 
 The timing TIA as first drawn (RT = 20 kOhm, CT = 1 pF, 2.4 pF) gave 13.7 dB at tt, because the
