@@ -30,6 +30,9 @@ set index = 0
 foreach dark 0 1 2.5 5
   alterparam dark_ua = $dark
   reset
+  * As in trigger: a tighter truncation factor steps finely into the comparator's edges, where a
+  * 2 ns record can stop with "timestep too small" (design note on bench time steps).
+  option trtol=1
   tran 2n 6u 2.5u
   meas tran base_dark avg v(xdut.tout) from=2.5u to=2.9u
   let offset = abs(base_dark - 0.70) * 1e3

@@ -9,6 +9,8 @@ save in xdut.tin xdut.drain v.xdut.vprobe_aux#branch xdut.xpedestal.por33_n
 let supply33 = @vsup33[dc]
 let supply12 = @vsup12[dc]
 let target = @vtrim_src[dc]
+* 40 us: the pedestal's power-up bypass lets go 16 us to 27 us after the start (latest at ff_hot
+* with the 10 us rise, sign-off at five corners), and its step is read over the 3 us after it.
 let stop = 40e-6
 let count = 0
 set settle_worst = 0

@@ -44,7 +44,10 @@ print baseline_mv threshold_mv step_mv drift_mv baseline_offset_mv
 alter vth_t_src dc = $&threshold
 
 * PULSES
-* The probe pulse at 1 us falls before the record starts at 2.5 us.
+* The probe pulse at 1 us falls before the record starts at 2.5 us. A comparator edge stopped the
+* 2 ns record with "timestep too small" on three mismatch seeds at cold corners; a tighter
+* truncation factor steps finely into the edges only (design note on bench time steps).
+option trtol=1
 tran 2n 13u 2.5u
 wrdata pulses.txt v(out_t)
 .endc

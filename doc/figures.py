@@ -43,18 +43,23 @@ def values(folder, config):
 
 
 def line(row, measured, run):
-    limit = row.get("max", row.get("min"))
-    sense = "<=" if "max" in row else ">="
     unit = row.get("unit", "")
     name = row["name"] + (" (stretch)" if row.get("stretch") else "")
+    # A row bounded on both sides is as good as its value nearest either bound.
+    bounds = [(row["max"], -1.0)] if "max" in row else []
+    bounds += [(row["min"], 1.0)] if "min" in row else []
+    if len(bounds) == 2:
+        text = f"{row['min']:g} to {row['max']:g} {unit}"
+    else:
+        text = f"{'<=' if 'max' in row else '>='} {bounds[0][0]:g} {unit}"
     if not measured:
-        return [name, f"{sense} {limit:g} {unit}", "not measured", "", "", SOURCE.get(row["name"], CHANNEL), run]
-    pick = max if "max" in row else min
-    worst, where = pick(measured, key=lambda item: item[0])
-    margin = (limit - worst) if "max" in row else (worst - limit)
+        return [name, text, "not measured", "", "", SOURCE.get(row["name"], CHANNEL), run]
+    candidates = [((value - limit) * sign, limit, value, where)
+                  for limit, sign in bounds for value, where in measured]
+    margin, limit, worst, where = min(candidates, key=lambda item: item[0])
     share = f" ({margin / abs(limit) * 100:+.0f}%)" if limit else ""
     status = "" if margin >= 0 else ", not met"
-    return [name, f"{sense} {limit:g} {unit}", f"{worst:.4g} {unit}", where + status,
+    return [name, text, f"{worst:.4g} {unit}", where + status,
             f"{margin:+.3g}{share}", SOURCE.get(row["name"], CHANNEL), run]
 
 

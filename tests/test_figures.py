@@ -10,6 +10,7 @@ spec.loader.exec_module(figures)
 
 MAX_ROW = {"name": "zin", "max": 15, "unit": "ohm"}
 MIN_ROW = {"name": "bandwidth", "min": 25, "unit": "MHz"}
+BOTH_ROW = {"name": "energy_gain", "min": 5.4, "max": 6.6, "unit": "mV/pC"}
 
 
 @pytest.mark.parametrize("measured", [[(9.8, "tt"), (11.9, "ss_hot")], [(11.9, "ss_hot"), (9.8, "tt")]])
@@ -24,6 +25,22 @@ def test_worst_of_a_min_row_in_either_order(measured):
     cells = figures.line(MIN_ROW, measured, "run")
     assert cells[2] == "49.1 MHz" and cells[3] == "ss_hot"
     assert cells[4].startswith("+24.1")
+
+
+@pytest.mark.parametrize("measured, worst, where", [
+    ([(6.0, "tt"), (5.5, "ss_cold")], "5.5 mV/pC", "ss_cold"),
+    ([(6.5, "ff_cold"), (5.9, "ss_cold")], "6.5 mV/pC", "ff_cold"),
+])
+def test_worst_of_a_two_sided_row_is_the_one_nearest_a_bound(measured, worst, where):
+    cells = figures.line(BOTH_ROW, measured, "run")
+    assert cells[1] == "5.4 to 6.6 mV/pC"
+    assert cells[2] == worst and cells[3] == where
+    assert cells[4].startswith("+0.1")
+
+
+def test_two_sided_row_missed_below_is_marked():
+    cells = figures.line(BOTH_ROW, [(4.5, "ss_hot"), (6.0, "tt")], "run")
+    assert cells[3] == "ss_hot, not met" and cells[4].startswith("-0.9")
 
 
 def test_missed_row_is_marked():

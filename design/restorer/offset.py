@@ -13,9 +13,9 @@ CORES = 4
 
 # RANGE
 # Within 5 mV of vref_t, from the DC sweep of the restorer alone in the design note on the timing
-# restorer. ss_cold sets the sink end and ss_hot the source end; ff_hot is the corner the mirror
-# was redesigned for.
-RANGE_UA = {"ss_cold": (-22.5, 56.1), "ss_hot": (-23.1, 39.0), "ff_hot": (-25.0, 45.6)}
+# restorer, at every locked corner. ss_cold sets the sink end and ss_hot the source end.
+RANGE_UA = {"tt": (-25.2, 81.6), "ss_hot": (-23.1, 39.0), "ss_cold": (-22.5, 56.1),
+            "ff_cold": (-27.2, 135.7), "ff_hot": (-25.0, 45.6)}
 DARK_UA = 5.0
 
 OUT = ROOT / "build" / "restorer_offset"

@@ -61,7 +61,7 @@ def main():
     axes.set_xticklabels(["1", "2", "5", "10", "20", "25"])
     axes.set_xlabel("frequency (MHz)")
     axes.set_ylabel("|Zin| (ohm)")
-    axes.set_title("Input impedance at four corners and three trims")
+    axes.set_title("Input impedance at five corners and three trims")
     axes.grid(True, which="both", linewidth=0.3)
     handles = [Line2D([], [], color=colour, label=corner) for corner, colour in zip(CORNERS, COLOURS)]
     handles += [Line2D([], [], color="grey", linestyle=style, label=f"trim {trim} V")

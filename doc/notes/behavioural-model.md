@@ -57,6 +57,11 @@ depends on the mirror through the input stage's drain, which now sits one cascod
 the cascodes' gates on it. We have not split a run of the servo mirror the same way, so what made
 its loss smaller at tt (0.84%) is not known.
 
+With the timing TIA of the fifth-corner revision (RT = 28 kOhm, 1 pF at its input), the sign-off
+at five corners (CI of bc7ee43, extracted core) gives 2.11% (tt), 2.11% (ss_hot), 1.70% (ss_cold),
+2.12% (ff_cold) and 2.31% (ff_hot), worst at 100 pC in each case. The split above was not rerun
+with that cell.
+
 ## Fit stall under the RE fault
 
 With RE drawn a tenth as long (the planted fault), the energy fit first ran `tau_m` to zero and

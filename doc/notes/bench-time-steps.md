@@ -47,3 +47,11 @@ before it, and 5 pF of board capacitance on the bias input did not help at tt. W
 three runs and the three seeds of ss_cold passed (run by hand from their sign-off folders, with the
 marked start), so the pulse records now step at up to 2 ns. A `trigger` run then takes 80 s to
 90 s of CPU.
+
+## Result
+
+`.ci/run` on a clean clone of commit bc7ee43, with both configurations at the five locked corners
+and every row, sample and fault, took 23.7 minutes of wall time on 8 cores and 118 CPU-minutes
+(user and system time of the whole script under `/usr/bin/time`, so the simulation alone took
+less). The benches that stay long do so for their figure: `startup` runs 40 us to see the
+pedestal's bypass let go, and `events_tt` and `baseline_sag` run a long event train at tt alone.
