@@ -19,7 +19,7 @@ RANGE_UA = {"tt": (-25.2, 81.6), "ss_hot": (-23.1, 39.0), "ss_cold": (-22.5, 56.
 DARK_UA = 5.0
 
 OUT = ROOT / "build" / "restorer_offset"
-FIGURE = re.compile(r"^(restorer_ua|baseline_offset_mv|missed_pulses) = (\S+)$", re.MULTILINE)
+FIGURE = re.compile(r"^(restorer_ua|baseline_offset_mv|missed_pulses|extra_pulses) = (\S+)$", re.MULTILINE)
 
 
 def spread(corner):
@@ -32,16 +32,17 @@ def spread(corner):
         if done.returncode != 0:
             raise SystemExit(f"signoff sim failed at {corner}\n{done.stdout}\n{done.stderr}")
 
-    # The samples' figures are read from their own logs, since signoff sim prints only their range.
+    # The samples' figures are read from their own command logs (the bench and its pulse count),
+    # since signoff sim prints only their range.
     current, offset, missed = [], [], []
     for sample in range(1, SAMPLES + 1):
-        log = folder / "spec" / "trigger" / f"{corner}_sample_{sample}" / "run.log"
+        log = folder / "spec" / "trigger" / f"{corner}_sample_{sample}" / "command.log"
         figures = dict(FIGURE.findall(log.read_text())) if log.exists() else {}
-        if len(figures) != 3:
+        if len(figures) != 4:
             raise SystemExit(f"{corner} sample {sample} gave no figures in {log}")
         current.append(float(figures["restorer_ua"]))
         offset.append(float(figures["baseline_offset_mv"]))
-        missed.append(float(figures["missed_pulses"]))
+        missed.append(float(figures["missed_pulses"]) + float(figures["extra_pulses"]))
     return current, offset, missed
 
 
