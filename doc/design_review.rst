@@ -196,7 +196,7 @@ cases 21 to 31.
      - the baseline is lost on the mismatch tail at ss_cold
      - The restorer is a steered PMOS source against a fixed cascoded sink, with -22.5 uA or
        beyond at every corner; dark current counts on its one side.
-     - ``make spread`` at ss_cold, ss_hot and ``ff_hot``, and its record
+     - ``make spread`` (30 seeds of ``trigger`` at every locked corner) and its record
    * - 24
      - ``startup`` with vdd33 ramped over 10 us: the pedestal's bypass lets go at 26.9 us, after
        the bench's 25 us record.

@@ -57,6 +57,7 @@ def line(row, measured, run):
     candidates = [((value - limit) * sign, limit, value, where)
                   for limit, sign in bounds for value, where in measured]
     margin, limit, worst, where = min(candidates, key=lambda item: item[0])
+    margin += 0.0  # no negative zero for a count at its limit
     share = f" ({margin / abs(limit) * 100:+.0f}%)" if limit else ""
     status = "" if margin >= 0 else ", not met"
     return [name, text, f"{worst:.4g} {unit}", where + status,

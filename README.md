@@ -39,78 +39,100 @@ the aux input pair common-centroid. The GDS is built by `make layout` and never 
 
 ## Results
 
-The figures below come from `.ci/run` of commit 0c91aff on a clean clone, that is `signoff run`
-of both configurations. The three drawn cells are simulated from Magic's capacitance extraction
-of their layouts, with the fingers gathered into the schematic's instances. Every other block is
-its schematic, with estimated wire loads between blocks. `zin_core` is the drawn core alone with
-the bias cell and both TIAs as schematics. Mismatch rows run 8 fixed seeds at tt and give the
-worst sample. Rows marked project are the project's own, beside the specification's, and
-`signoff/pending` holds what is not met.
+The figures below come from `.ci/run` of commit bc7ee43 on a clean clone, that is `signoff run`
+of both configurations at the five locked corners. The three drawn cells are simulated from
+Magic's capacitance extraction of their layouts, with the fingers gathered into the schematic's
+instances. Every other block is its schematic, with estimated wire loads between blocks.
+`zin_core` is the drawn core alone with the bias cell and both TIAs as schematics. Mismatch rows
+run 8 fixed seeds at tt and give the worst sample. Rows marked project are the project's own,
+beside the specification's, and `signoff/pending` holds what is not met or not built.
 
-| row | limit | tt | ss_hot | ss_cold | ff_cold |
-|---|---|---|---|---|---|
-| zin (ohm, worst of three trims) | <= 15 | 9.84 | 11.94 | 9.33 | 8.16 |
-| zin_core, drawn core alone (ohm) | <= 15 | 9.21 | 11.28 | 8.79 | 7.55 |
-| bandwidth (MHz) | >= 25 | 56.5 | 49.1 | 64.7 | 63.2 |
-| rgc_loop, 320 pF (deg) | >= 55 | 70.2 | 71.1 | 67.5 | 69.4 |
-| startup (us) | <= 20 | 5.95 | 6.62 | 6.70 | 5.41 |
-| inl (% of full scale) | <= 1 | 0.218 | 0.214 | 0.230 | 0.263 |
-| full_scale (mV) | >= 500 | 578 | 546 | 580 | 582 |
-| energy_loop (deg) | >= 60 | 86.4 | 84.2 | 90.8 | 87.3 |
-| trigger (missed pulses) | 0 | 0 | 0 | 0 | 0 |
-| trigger_mismatch (missed pulses) | 0 | 0 | | | |
-| ramp (false fires) | 0 | 0 | 0 | 0 | 0 |
-| ramp_mismatch (false fires) | 0 | 0 | | | |
-| snr (dB) | >= 20 | 21.08 | 20.72 | 21.44 | 21.14 |
-| baseline_shift (mV) | <= 5 | 0.001 | 0.001 | 0.002 | 0.001 |
-| timing_loop (deg) | >= 60 | 87.3 | 91.9 | 88.9 | 84.6 |
-| channel (event errors) | 0 | 0 | 0 | 0 | 0 |
-| events_tt (event errors) | 0 | 0 | | | |
-| power (mW) | <= 16 | 15.06 | | | |
-| jitter, stretch (ps rms) | <= 20 | 469 | 564 | 459 | 402 |
-| model, Verilog-A against transistors (%) | <= 3 | 0.84 | 2.09 | 1.83 | 1.48 |
-| project: full_scale_margin (mV) | >= 525 | 578 | 546 | 580 | 582 |
-| project: model_full_scale, model (mV) | >= 500 | 582 | 557 | 591 | 590 |
-| project: powerup_drain (V) | <= 1.32 | 0.82 | 0.85 | 0.96 | 0.77 |
-| project: powerup_timing_input (V) | <= 1.32 | 0.99 | 0.98 | 1.13 | 0.97 |
-| project: baseline_mismatch (mV) | <= 5 | 0.94 | | | |
-| project: dark_current (pulses) | 0 | 0 | 0 | 0 | 0 |
-| project: dark_baseline (mV) | <= 5 | 0.07 | 0.06 | 0.10 | 0.15 |
-| project: pedestal_residual (mV) | <= 1 | 0.44 | 0.52 | 0.46 | 0.16 |
-| project: baseline_sag (mV) | <= 2 | 1.64 | | | |
+| row | limit | tt | ss_hot | ss_cold | ff_cold | ff_hot |
+|---|---|---|---|---|---|---|
+| zin (ohm, worst of three trims) | <= 15 | 9.81 | 11.95 | 9.32 | 8.11 | 11.41 |
+| zin_core, drawn core alone (ohm) | <= 15 | 9.16 | 11.27 | 8.77 | 7.48 | 10.73 |
+| bandwidth (MHz) | >= 25 | 63.2 | 55.0 | 70.2 | 70.2 | 57.2 |
+| rgc_loop, 320 pF (deg) | >= 55 | 69.1 | 70.1 | 66.6 | 68.4 | 69.1 |
+| startup (us) | <= 20 | 5.96 | 6.62 | 6.71 | 5.41 | 6.82 |
+| inl (% of full scale) | <= 1 | 0.208 | 0.242 | 0.217 | 0.194 | 0.241 |
+| full_scale (mV) | >= 500 | 592 | 590 | 585 | 590 | 588 |
+| energy_loop (deg) | >= 60 | 86.6 | 84.4 | 91.0 | 87.5 | 85.5 |
+| trigger (missed pulses) | 0 | 0 | 0 | 0 | 0 | 0 |
+| trigger_mismatch (missed pulses) | 0 | 0 | | | | |
+| ramp (false fires) | 0 | 0 | 0 | 0 | 0 | 0 |
+| ramp_mismatch (false fires) | 0 | 0 | | | | |
+| snr (dB) | >= 20 | 22.86 | 22.56 | 23.20 | 22.90 | 22.61 |
+| baseline_shift (mV) | <= 5 | 0.000 | 0.001 | 0.001 | 0.002 | 0.001 |
+| timing_loop (deg) | >= 60 | 77.5 | 82.5 | 79.3 | 74.5 | 83.1 |
+| channel (event errors) | 0 | 0 | 0 | 0 | 0 | 0 |
+| events_tt (event errors) | 0 | 0 | | | | |
+| power (mW) | <= 16 | 15.03 | | | | |
+| jitter, stretch (ps rms) | <= 20 | 505 | 610 | 501 | 431 | 577 |
+| model, Verilog-A against transistors (%) | <= 3 | 2.11 | 2.11 | 1.70 | 2.12 | 2.31 |
+| project: full_scale_margin (mV) | >= 525 | 592 | 590 | 585 | 590 | 588 |
+| project: energy_gain (mV/pC) | 5.4 to 6.6 | 6.04 | 6.03 | 5.96 | 6.02 | 6.01 |
+| project: model_full_scale, model (mV) | >= 500 | 604 | 602 | 595 | 603 | 601 |
+| project: powerup_drain (V) | <= 1.32 | 0.89 | 0.90 | 1.02 | 0.85 | 0.69 |
+| project: powerup_timing_input (V) | <= 1.32 | 1.07 | 1.06 | 1.16 | 1.06 | 0.92 |
+| project: release_step (mV) | <= 1 | 0.15 | 0.13 | 0.14 | 0.17 | 0.12 |
+| project: trim_current, supplies at zero (uA) | <= 1 | 1.1e-7 | 1.7e-7 | 1.1e-7 | 1.0e-7 | 1.7e-7 |
+| project: baseline_mismatch (mV) | <= 5 | 1.04 | | | | |
+| project: dark_current (pulses) | 0 | 0 | 0 | 0 | 0 | 0 |
+| project: dark_baseline (mV) | <= 5 | 0.12 | 0.07 | 0.16 | 0.22 | 0.03 |
+| project: snr_margin (dB) | >= 21.5 | 22.86 | 22.56 | 23.20 | 22.90 | 22.61 |
+| project: ramp_noise_margin (mV) | >= 1 | 3.20 | 2.39 | 3.68 | 3.61 | 2.75 |
+| project: pedestal_residual (mV) | <= 1 | 0.58 | 0.76 | 0.62 | 0.39 | 0.46 |
+| project: baseline_sag (mV) | <= 2 | 1.45 | | | | |
 
-Every row of the specification is met at the four locked corners, `model` included. The jitter
-stretch row is out of reach with this shaping, as the plan expected. At
-ss_cold ngspice's own operating point of the whole channel fails, so every channel bench runs
-through `benches/continuation.py`, which seeds it from a DC sweep of the temperature out of 27 C
-(see the design note on the operating point at ss_cold).
+Every row of the specification and every project row is met at the five locked corners, `model`
+included, and both configurations end SIGNOFF PASS. The jitter stretch row is out of reach: the
+series noise at the input alone bounds the jitter at 1 pC to 76 ps to 103 ps rms at best (design
+note on the timing SNR, hand arithmetic on the simulated noise), and the present shaping gives
+431 ps to 610 ps. At ss_cold ngspice's own operating point of the whole channel fails, so every
+channel bench but `startup` and `trim_current` runs through `benches/continuation.py`, which
+seeds it from a DC sweep of the temperature out of 27 C (see the design note on the operating
+point at ss_cold).
 
-`make crossed` runs each block's shortest bench at six crossings of the specification's ranges
-that no locked corner combines, outside CI. Its record is the design note on crossed corners. At
-85 C with the fast NMOS corners (ff and fs, low supplies) the timing baseline stands 5 mV to
-62 mV above `vref_t` without mismatch, because the mirror's copy ratio is lost at idle there and
-the restorer runs out of range, although every pulse is counted. At ss process, -20 C and bcs
-passives `startup` failed until the pedestal's power-on delay was doubled. One mismatch seed at
-the sf crossing gave no figure, because the operating point at 27 C that starts the continuation
-failed. The open cases are listed in `signoff/pending`. `make spread` runs `trigger` on 30 mismatch seeds at tt: every seed
-held the baseline within 0.99 mV, but the restorer's correction has a sigma of 5.44 uA, and its
-four-sigma tail with 5 uA of dark current runs past the negative end of the restorer's range,
-which is also listed.
+The sign-off took 23.7 minutes of wall time on 8 cores and 118 CPU-minutes (user and system
+time of the whole of `.ci/run` under `/usr/bin/time`, set-up, layout, extraction and tests
+included), for both configurations at five corners with every row, mismatch sample and planted
+fault. On 2 cores that is about an hour.
+
+`make crossed` runs each block's shortest bench, `ramp` included, at six crossings of the
+specification's ranges that no locked corner combines (ss at -20 C with low supplies and bcs
+passives; ff at 85 C with high supplies and bcs; sf and fs at 85 C with low supplies and wcs, and
+at -20 C with high supplies and bcs), outside CI. At commit b54bd3b every row of those benches was met at every crossing, the eight
+mismatch seeds of `trigger` included: SNR 22.21 dB to 22.93 dB, ramp noise margin 2.32 mV to
+3.57 mV, INL at most 0.27%, full scale at least 588 mV, start-up within 6.74 us, and the timing
+baseline within 0.23 mV of `vref_t` without mismatch and 1.22 mV with it (design note on crossed
+corners).
+
+`make spread` runs `trigger` on 30 mismatch seeds at every locked corner, outside CI (commit
+db92632): the restorer's correction has a sigma of 3.2 uA to 4.4 uA, and its four-sigma span with
+5 uA of dark current fits the restorer's range at every corner, with 10 uA to spare at the sink end
+(ss_cold) and 17 uA at the source end (ss_hot); no seed missed or added a pulse, and the worst
+baseline stood 1.19 mV from `vref_t` (design note on the restorer spread).
 
 The drawn core (DRC clean in the kit's KLayout deck and matched by Magic and netgen, both through
 `kiesipm_core`) measures 334.5 um x 162.2 um for `rgc`, 290.7 um x 303.0 um for `aux_amp` and
-334.5 um x 199.8 um for `mirror`, 0.21 mm2 in all. The planted layout fault (the energy copy drawn
-as two units) fails LVS, and the planted start-up fault fails `startup`.
+158.0 um x 153.0 um for `mirror`: 54269 um2, 88077 um2 and 24171 um2 in the sign-off, 0.166 mm2
+in all. The planted layout fault (the energy copy drawn as two units) fails LVS, and the planted
+start-up fault fails `startup`.
 
 The model rows compare `model/kiesipm.va`, fitted at each corner from block simulations of the
-channel, with the transistors on the energy peak from 1 pC to 100 pC; the model runs high by up to
-2.1% at 100 pC (ss_hot), a loss of the transistors' peak that we take to come from the input stage's
-large-signal dynamics (design note on the behavioural model). `make tot-curve` records the model's
-ToT from 0.5 pC to 300 pC and its energy dead time, the time until the energy output stays within 1%
-of the 100 pC peak of its baseline: 3.35 us after 100 pC and 5.14 us after a 300 pC overload at tt,
-3.87 us and 6.03 us at ss_hot (`doc/tot-curve.md`). The planted RE fault (RE drawn a tenth as long)
-fails `full_scale` and the model's `model_full_scale` at every corner, and moves the fitted energy
-gain from 634 ohm to 786 ohm down to 66 ohm to 81 ohm.
+channel, with the transistors on the energy peak from 1 pC to 100 pC; the model runs high by 1.7%
+(ss_cold) to 2.3% (ff_hot), worst at 100 pC. Most of that loss is already in the current into the
+pin, which the input stage passes late at 100 pC, the mirror adds about 0.7% and the energy TIA none
+(design note on the behavioural model, split at ff_hot). `make tot-curve` (commit fef9258) records
+the model's ToT from 0.5 pC to 300 pC and its energy dead time, the time until the energy output
+stays within 1% of the 100 pC peak of its baseline: 3.29 us after 100 pC and 5.01 us after a 300 pC
+overload at tt, and at most 3.84 us and 5.95 us (ss_hot) over the five corners (`doc/tot-curve.md`).
+
+The planted circuit faults aim at the short `energy_gain` bench. The energy copy drawn at 1/20 in
+place of 1/25 (schematic and layout script edited together, the extraction rebuilt) reads 7.62
+mV/pC to 7.74 mV/pC, and RE drawn a tenth as long reads 1.38 mV/pC to 1.57 mV/pC, both outside
+5.4 mV/pC to 6.6 mV/pC at every corner; the RE fault in the model alone fails `model_full_scale`
+(131 mV to 146 mV).
 
 The datasheet, `doc/datasheet.rst`, gives every figure with its margin, the run that made it and
 whether it is model, schematic or extracted, with its plots.
@@ -118,7 +140,7 @@ whether it is model, schematic or extracted, with its plots.
 ![channel bench at tt](doc/channel.png)
 
 `doc/channel.png` is generated by `doc/plots/channel.py` from the channel bench at tt in CI of
-0c91aff (extracted core); `make channel` writes the same plot to `build/channel.png`.
+bc7ee43 (extracted core); `make channel` writes the same plot to `build/channel.png`.
 
 ### Departures from the plan
 
@@ -127,19 +149,25 @@ whether it is model, schematic or extracted, with its plots.
 - The aux amplifier's pair is 12 separate devices a side, to divide the model's fixed gate
   resistance, and its fold sources are degenerated. It draws 2.89 mA for 1.33 nV/rtHz at tt. Its
   lead capacitor Cc is six MIMs of 72 um x 75 um, because one MIM may not exceed 5625 um2.
-- The mirror's diode cascode has a slow servo that holds the diode leg's bottom Vds equal to the
-  timing copy's, so the copy ratio holds over corners. The energy cascode has its own filtered
-  gate line, so a collapse of the timing input does not reach the energy copy. At power-up a
-  diode-connected LV device lets IB charge the diode cascode's gate, which keeps the mirror input
-  under 1 V.
-- The timing TIA is a single-stage amplifier with Cout = 9.6 pF and CT = 0.5 pF, chosen for SNR.
-- The energy TIA's RE is 18.4 kOhm with CE = 2.75 pF (tau_E 49 ns), for 9% of margin on the full
-  scale at ss_hot.
-- The restorer's correction spans about -17 uA to +51 uA at the timing input at tt, not a
-  symmetric 50 uA. Its preamplifier has a gain near 15, and its integrator runs at 9 nA with
-  cascodes and a loop time constant near 3 us.
+- The mirror is a plain cascode, not a wide-swing one: every cascode takes its gate from the
+  mirror input and every bottom unit from the diode leg's drain, so each bottom drains at the
+  diode's own Vgs at every current and corner. The wide-swing mirror lost its copy ratio at idle at
+  ff, 85 C and low supplies (design note on the mirror at hot, fast corners). The energy copy's HV
+  cascode takes its gate from two HV diodes and an LV diode on 10 uA.
+- The timing TIA is a single-stage amplifier with RT = 28 kOhm, CT = 0.5 pF, 9.6 pF at its output
+  and 1 pF at its input, chosen for the SNR and the ramp noise margin (design note on the timing
+  SNR).
+- The energy TIA's RE is 18.4 kOhm with CE = 2.75 pF (tau_E 49 ns), for margin on the full scale
+  at the hot corners.
+- The restorer's output is a PMOS source steered by its integrator against a fixed, cascoded NMOS
+  sink, so each end of its range is one device at a limit: about -25 uA to +82 uA at the timing
+  input at tt within 5 mV of `vref_t`, not a symmetric 50 uA. Its preamplifier has a gain near 15,
+  and its integrator runs at 9 nA with cascodes.
 - The pedestal block uses HV devices for its large-signal bypass and for a power-up bypass that
-  shorts the trim low-pass for about 25 us after vdd33 rises (see the design notes).
+  shorts the trim low-pass until 16 us to 23 us after a 1 us rise of vdd33 (sign-off at five
+  corners). The bypass switch sits in its own
+  NWell on the trim pin, so the pin draws no current into an unpowered vdd33 (design note on the
+  trim pin with a supply at zero).
 - The model's input impedance is `r_in` in parallel with `l_loop`, then `l_series`, not a
   resistance with an inductive rise: below a few megahertz the aux amplifier's gain makes the
   input inductive, and the impedance levels off near 9.5 ohm at tt above 10 MHz.
@@ -163,7 +191,9 @@ make check
 
 `make check` runs pytest on the measurement code, compiles the Verilog-A model and runs
 `signoff run` on each configuration in `signoff/`: `kiesipm` (kind models, every row of the specification on the whole channel) and
-`kiesipm_core` (kind analog, DRC, LVS and the input impedance of the drawn core alone). CI
+`kiesipm_core` (kind analog, DRC, LVS and the input impedance of the drawn core alone). The
+third locked file, `kiesipm_channel.limits.toml`, belongs to the whole channel drawn, which no
+configuration includes until every cell is drawn (listed in `signoff/pending`). CI
 (`.ci/run`) installs what it uses and runs `make check`, then prints `signoff/pending`.
 
 Other targets:
@@ -174,12 +204,12 @@ Other targets:
 | `make extracted` | the netlists the benches simulate for the drawn cells |
 | `make model` | compiles `model/kiesipm.va` with OpenVAF |
 | `make crossed` | each block's shortest bench at the crossings of the specification's ranges, written into a design note |
-| `make spread` | the restorer's correction over 30 mismatch seeds, written into a design note |
+| `make spread` | `trigger` on 30 mismatch seeds at every locked corner, the restorer's correction against its range, written into a design note |
 | `make tot-curve` | the model's ToT curve, fine-step INL and energy dead time at each corner, in `doc/tot-curve.md` |
 | `make sensor-range` | the regulation loop's phase margin against sensor capacitance, in a design note |
 | `make datasheet RUN="..."` | the datasheet's table of figures and its plots, from the sign-off run in `build/signoff` |
 
-The last four run outside CI, and their records name the commit that made them.
+The last five run outside CI, and their records name the commit or run that made them.
 
 ## Sign-off
 
@@ -201,4 +231,4 @@ with its reason and best figure.
 | `kiesipm/` | measurement code used by the benches, the model's fits, and the ngspice runner for design scripts |
 | `tests/` | pytest cases of the measurement code and the continuation runner, and the planted faults |
 | `doc/` | the datasheet, its plot scripts and plots, the ToT record, the design review table and the design notes |
-| `signoff/` | the two sign-off configurations, their locked limits and the pending list |
+| `signoff/` | the two sign-off configurations, the locked limits and the pending list |

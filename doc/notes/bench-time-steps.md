@@ -48,6 +48,30 @@ three runs and the three seeds of ss_cold passed (run by hand from their sign-of
 marked start), so the pulse records now step at up to 2 ns. A `trigger` run then takes 80 s to
 90 s of CPU.
 
+## Stalls at 2 ns
+
+The crossed-corner run and the 30-seed spread at commit fef9258 lost three `trigger` runs to
+"timestep too small" in the 2 ns pulse record, each at a comparator edge and each reported at the
+HV bias reference `ibias_hv`: seed 7 at ss_cold at 8.035 us, seed 6 of sf, -20 C, 1.32 V, bcs at
+11.03 us and seed 8 of fs, -20 C, 1.32 V, bcs at 7.097 us (a rising or a falling edge of `out_t`).
+`ibias_hv` itself moves by under 1 uV there. Run by hand from their sign-off folders:
+
+| change to the pulse record | seed 7, ss_cold | seed 6, sf cold | seed 8, fs cold | CPU time |
+|---|---|---|---|---|
+| none | stall | stall | stall | 81 s to 96 s |
+| `itl4=40` | stall at the same point | | stall at the same point | |
+| 1 ns steps | passed | passed | passed | 140 s to 147 s |
+| `chgtol=1e-16` | passed | passed | passed | 118 s to 127 s |
+| `trtol=1` | | passed | passed | 111 s to 116 s |
+
+More Newton iterations do not help, so the stall is a point where no step converges from the
+predictor that a long step leads to, not a slow convergence. The passing runs give the same ten
+pulses with edges within 0.05 ns. The pulse records of `trigger` and `dark_current` now set
+`trtol=1`, which shortens the steps where the truncation error is large, that is at the edges,
+and costs about 35% more time in those records. The same run of seed 8 (fs cold) with the option
+set in the deck's control block passed in 120 s. We have not found which device model fails to
+converge at those points.
+
 ## Result
 
 `.ci/run` on a clean clone of commit bc7ee43, with both configurations at the five locked corners

@@ -69,10 +69,17 @@ into `in`.
 
 The range covers the need with its spread at every locked corner, at the sweep's ends and within
 5 mV of `vref_t`. The sink end has at least 6.0 uA of margin (ss_hot) and the source end at least
-7.6 uA (ss_hot, at 5 mV). The sigma is the one measured over 30 seeds at tt with the earlier
-mirror. The eight samples of `trigger` at tt with this restorer give 5.15 uA, and the spread was
-not rerun at the other corners. The crossed corners of the earlier table (ff and fs at 85 C, sf)
-were not rerun with the plain cascode mirror.
+7.6 uA (ss_hot, at 5 mV). The sigma in this table is the one measured over 30 seeds at tt with the earlier
+mirror (5.44 uA).
+
+`make spread` at commit db92632 then ran `trigger` on 30 seeds at every locked corner with this
+restorer and the plain cascode mirror (design note on the restorer spread, extracted core). The
+sigma is 3.2 uA to 4.4 uA, and the four-sigma span with 5 uA of dark current fits the range at
+every corner, with 10.0 uA to spare at the sink end (ss_cold, -12.5 uA against -22.5 uA) and
+17.0 uA at the source end (ss_hot, +22.0 uA against +39.0 uA). No seed missed or added a pulse,
+and the worst baseline stood 1.19 mV from `vref_t` (ff_hot). `make crossed` at commit b54bd3b met
+every row at its six crossings, with a correction of 4.1 uA to 7.0 uA (design note on crossed
+corners).
 
 ## Block figures
 
