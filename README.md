@@ -107,8 +107,8 @@ mismatch seeds of `trigger` included: SNR 22.21 dB to 22.93 dB, ramp noise margi
 baseline within 0.23 mV of `vref_t` without mismatch and 1.22 mV with it (design note on crossed
 corners).
 
-`make spread` runs `trigger` on 30 mismatch seeds at every locked corner, outside CI (commit
-db92632): the restorer's correction has a sigma of 3.2 uA to 4.4 uA, and its four-sigma span with
+`make spread` runs `trigger` on 30 mismatch seeds at every locked corner, outside CI (runs at
+commit b54bd3b, record written at 2f4b400): the restorer's correction has a sigma of 3.2 uA to 4.4 uA, and its four-sigma span with
 5 uA of dark current fits the restorer's range at every corner, with 10 uA to spare at the sink end
 (ss_cold) and 17 uA at the source end (ss_hot); no seed missed or added a pulse, and the worst
 baseline stood 1.19 mV from `vref_t` (design note on the restorer spread).

@@ -67,19 +67,19 @@ into `in`.
 | ff_cold | -27.2 to +145.1 | -27.2 to +135.7 | +7.3 | -14.5 to +34.0 |
 | ff_hot | -25.0 to +56.5 | -25.0 to +45.6 | +5.7 | -16.1 to +32.5 |
 
-The range covers the need with its spread at every locked corner, at the sweep's ends and within
-5 mV of `vref_t`. The sink end has at least 6.0 uA of margin (ss_hot) and the source end at least
-7.6 uA (ss_hot, at 5 mV). The sigma in this table is the one measured over 30 seeds at tt with the earlier
-mirror (5.44 uA).
+The range covers the need with its spread at every locked corner, at the sweep's ends and within 5
+mV of `vref_t`. The sink end has at least 6.0 uA of margin (ss_hot) and the source end at least 7.6
+uA (ss_hot, at 5 mV). The sigma in this table is the one measured over 30 seeds at tt with the
+earlier mirror (5.44 uA).
 
-`make spread` at commit db92632 then ran `trigger` on 30 seeds at every locked corner with this
-restorer and the plain cascode mirror (design note on the restorer spread, extracted core). The
-sigma is 3.2 uA to 4.4 uA, and the four-sigma span with 5 uA of dark current fits the range at
-every corner, with 10.0 uA to spare at the sink end (ss_cold, -12.5 uA against -22.5 uA) and
-17.0 uA at the source end (ss_hot, +22.0 uA against +39.0 uA). No seed missed or added a pulse,
-and the worst baseline stood 1.19 mV from `vref_t` (ff_hot). `make crossed` at commit b54bd3b met
-every row at its six crossings, with a correction of 4.1 uA to 7.0 uA (design note on crossed
-corners).
+`make spread` (runs at commit b54bd3b, record written at commit 2f4b400) ran `trigger` on 30 seeds
+at every locked corner with this restorer and the plain cascode mirror (design note on the restorer
+spread, extracted core). The sigma is 3.2 uA to 4.4 uA, and the four-sigma span with 5 uA of dark
+current fits the range at every corner, with 10.0 uA to spare at the sink end (ss_cold, -12.5 uA
+against -22.5 uA) and 17.0 uA at the source end (ss_hot, +22.0 uA against +39.0 uA). No seed missed
+or added a pulse, and the worst baseline stood 1.19 mV from `vref_t` (ff_hot). `make crossed` at
+commit b54bd3b met every row at its six crossings, with a correction of 4.1 uA to 7.0 uA (design
+note on crossed corners).
 
 ## Block figures
 
@@ -137,7 +137,7 @@ both (0.123 mV against 0.050 mV at ss_hot, 0.034 mV against 0.006 mV at ss_cold,
 now balances between 0.48 V and 0.81 V in the block stand-in, where it sat between 0.50 V and
 0.60 V before.
 
-Not run with this restorer: `make spread` (30 seeds) at any corner, mismatch samples away from tt,
-`ramp` and `ramp_mismatch` except `ramp` at ss_hot, `snr` at ss_hot, ss_cold and ff_cold, `startup`
-at tt, ss_hot and ff_hot, the other rows of the sign-off, and every bench on the extracted core
-(the mirror's layout is being redrawn).
+When this cell was first simulated, `make spread`, the mismatch samples away from tt, most of
+the sign-off's rows and every bench on the extracted core had not been run with it. The
+sign-off at five corners (CI of bc7ee43, extracted core), `make spread` and `make crossed` have
+run it since, with the results above and in the README.
