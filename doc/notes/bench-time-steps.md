@@ -74,8 +74,14 @@ converge at those points.
 
 ## Result
 
-`.ci/run` on a clean clone of commit bc7ee43, with both configurations at the five locked corners
-and every row, sample and fault, took 23.7 minutes of wall time on 8 cores and 118 CPU-minutes
-(user and system time of the whole script under `/usr/bin/time`, so the simulation alone took
-less). The benches that stay long do so for their figure: `startup` runs 40 us to see the
-pedestal's bypass let go, and `events_tt` and `baseline_sag` run a long event train at tt alone.
+`.ci/run` on a clean clone, with both configurations at the five locked corners and every row,
+sample and fault (user and system time of the whole script under `/usr/bin/time`, so the
+simulation alone took less):
+
+| commit | wall time on 8 cores | CPU-minutes |
+|---|---|---|
+| bc7ee43 | 23.7 min | 118 |
+| 9217c27, with `trtol=1` in the pulse records | 23.2 min | 122 |
+
+The benches that stay long do so for their figure: `startup` runs 40 us to see the pedestal's
+bypass let go, and `events_tt` and `baseline_sag` run a long event train at tt alone.
