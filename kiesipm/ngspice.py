@@ -62,6 +62,12 @@ def channel_netlist(skip=()):
     return "".join(f".include {path}\n" for path in paths + [stdcells])
 
 
+# NOISE TERMS
+# Suffixes of the per-term entries in ngspice's noise summary; the entry without one is the whole
+# device, which ngspice sometimes fills with an input-referred figure.
+NOISE_PARTS = "body|end|flicker|ibd|ibs|idid|ididedge|igd|igig|igs|rbulk|rdrain|rgate|rjund|rjuns|rsource|rwell|1overf|thermal"
+
+
 def noise_totals(path):
     """Name and value of every vector of an ASCII raw file of ngspice's noise summary, duplicates kept."""
     text = pathlib.Path(path).read_text().split("\n")

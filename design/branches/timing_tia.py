@@ -17,7 +17,6 @@ import continuation  # noqa: E402
 
 LEAF_CELLS = ["rgc", "aux_amp", "bias", "mirror", "pedestal", "restorer", "tia_energy", "comparator_t", "comparator_e"]
 STANDARD_CELLS = ngspice.KIT.parents[1] / "libs.ref" / "sg13g2_stdcell" / "spice" / "sg13g2_stdcell.spice"
-NOISE_PARTS = "body|end|flicker|ibd|ibs|idid|ididedge|igd|igig|igs|rbulk|rdrain|rgate|rjund|rjuns|rsource|rwell|1overf|thermal"
 
 # CIRCUIT
 # The snr testbench at the middle trim, with a 50 fC pulse at 1 us and a 100 fC pulse at 3 us.
@@ -80,7 +79,7 @@ def budget(folder, top):
     The whole-device entry of the summary is not used, because for some devices ngspice fills it
     with an input-referred figure.
     """
-    part = re.compile(rf"^onoise_total_(.+)_({NOISE_PARTS})$")
+    part = re.compile(rf"^onoise_total_(.+)_({ngspice.NOISE_PARTS})$")
     devices, cells, kinds = {}, {}, {}
     for name, value in ngspice.noise_totals(folder / "totals.raw"):
         match = part.match(name)

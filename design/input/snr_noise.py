@@ -50,8 +50,7 @@ def main():
 
     # CONTRIBUTORS
     # Only whole-device totals are listed, and instances of a split device are summed.
-    parts = "body|end|flicker|ibd|ibs|idid|ididedge|igd|igig|igs|rbulk|rdrain|rgate|rjund|rjuns|rsource|rwell|1overf|thermal"
-    skip = re.compile(rf"_({parts})$")
+    skip = re.compile(rf"_({ngspice.NOISE_PARTS})$")
     groups = {}
     for name, value in dict(ngspice.noise_totals(folder / "totals.raw")).items():
         if not name.startswith("onoise_total_") or skip.search(name):
