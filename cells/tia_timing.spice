@@ -21,7 +21,7 @@ XCout2 out vss cap_cmim w=56.6u l=56.6u $ 4.8 pF
 XCin in vss cap_cmim w=25.8u l=25.8u $ 1 pF
 
 * FEEDBACK
-XRt out in vss rppd w=1u l=107.8u $ 28 kOhm, a 100 fC peak near 23 mV at ff_hot for the ramp noise margin
+XRt out in vss rppd w=1u l=12.365u b=7 $ folded into eight segments, same leff as 107.8 um; 28 kOhm, a 100 fC peak near 23 mV at ff_hot for the ramp noise margin
 XCt out in cap_cmim w=18.3u l=18.3u $ 0.5 pF, 14 ns with RT
 
 * LOW CLAMP
@@ -33,7 +33,7 @@ XMclo vdd12 out in vss sg13_lv_nmos w=200u l=0.13u ng=40 $ L=0.13u for the most 
 * and with the input at vref it is off. XMps is long because at L=0.13u it leaked 70 nA at
 * ff, 85 C, which held XMcn's gate at 70 mV and made the clamp a 15 kOhm shunt on the input.
 XMps high vref in in sg13_lv_pmos w=40u l=0.5u ng=8 $ long for 8 nA of leakage at ff_hot, still 0.5 uA a few tenths of a volt above vref
-XRpd high vss vss rppd w=0.5u l=1920u $ 1 MOhm pull-down
+XRpd high vss vss rppd w=0.5u l=23.28u b=79 $ 1 MOhm pull-down, folded into eighty segments, same leff as 1920 um
 XMcn in high vss vss sg13_lv_nmos w=200u l=0.13u ng=40 $ 0.6 mA with 0.5 V on its gate at ss_cold
 
 .ends tia_timing
