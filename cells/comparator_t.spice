@@ -9,8 +9,8 @@ XMhyst hyst ib vss vss sg13_lv_nmos w=0.3u l=2.5u ng=1 ; about 0.8 uA, which ove
 * PREAMPLIFIER
 XM1 d1 inp tail vss sg13_lv_nmos w=40u l=1u ng=8 ; 1.75 uA/um, gm/ID 15, WL=40 um2 for 0.87 mV pair sigma
 XM2 d2 inn tail vss sg13_lv_nmos w=40u l=1u ng=8 ; matched to XM1
-XR1 vdd12 d1 vss rppd w=2u l=28u ; 3.6 kOhm drops 0.25 V at 70 uA, so the pair stays saturated up to 0.9 V in at 1.08 V
-XR2 vdd12 d2 vss rppd w=2u l=28u ; matched to XR1
+XR1 vdd12 d1 vss rppd w=2u l=12.825u b=1 ; folded once, same leff as 28 um; 3.6 kOhm drops 0.25 V at 70 uA, so the pair stays saturated up to 0.9 V in at 1.08 V
+XR2 vdd12 d2 vss rppd w=2u l=12.825u b=1 ; matched to XR1, folded the same way
 
 * HYSTERESIS
 * The output steers the small current to the side that holds the present decision.
