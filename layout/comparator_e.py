@@ -174,7 +174,7 @@ row.skip(8.0)
 row.mos("o3", "o2", "vss", "1.5u", "0.13u", 1)
 row.mos("o4", "o3", "vss", "0.5u", "0.13u", 1)
 row.mos("out", "o4", "vss", "1u", "0.13u", 1)
-y = row.finish(tracks, order=("vss", "ib", "pb", "n7", "o2", "d1", "d2", "o3", "o4", "out"))
+y = row.finish(tracks, order=("d1", "vss", "d2", "ib", "pb", "n7", "o2", "o3", "o4", "out"))
 
 # PREAMPLIFIER PAIR
 # two rows, ABBAABBA over BAABBAAB, between dummies
@@ -185,7 +185,7 @@ for pattern in ("abbaabba", "baabbaab"):
         drain, gate = ("d1", "inp") if side == "a" else ("d2", "inn")
         row.mos(drain, gate, "tail", "8u", "1u", 2)
     row.mos("vdd12", "vdd12", "vdd12", "8u", "1u", 2)
-    y = row.finish(tracks, order=("inp", "inn", "tail", "vdd12", "d1", "d2"))
+    y = row.finish(tracks, order=("tail", "inp", "d1", "vdd12", "d2", "inn"))
 
 # BIAS, HYSTERESIS AND MIRROR
 # The switches flank the mirror pair, each on its own side; the output buffer's PMOS at the far end.
@@ -205,11 +205,11 @@ row.skip(8.0)
 row.mos("o3", "o2", "vdd12", "0.5u", "0.13u", 1)
 row.mos("o4", "o3", "vdd12", "1u", "0.13u", 1)
 row.mos("out", "o4", "vdd12", "2u", "0.13u", 1)
-height = row.finish(tracks, order=("vdd12", "pb", "tail", "hyst", "d1", "d2", "n7", "o2", "o3", "o4", "out")) - ROW_GAP
+height = row.finish(tracks, order=("d1", "vdd12", "d2", "pb", "tail", "hyst", "n7", "o2", "o3", "o4", "out")) - ROW_GAP
 
 # SPINES
 rows_end = max(t[2] for t in tracks) + 3.0
-order = ["inp", "inn", "tail", "d1", "d2", "n7", "o2", "o3", "o4", "out", "pb", "ib", "vdd12", "vss"]
+order = ["inp", "inn", "tail", "d1", "vdd12", "d2", "n7", "o2", "o3", "o4", "out", "pb", "ib", "vss"]
 spine = {}
 x = rows_end
 for net in order:

@@ -176,7 +176,7 @@ for side in "abbaabba":
     drain, gate = ("d1", "inp") if side == "a" else ("d2", "inn")
     row.mos(drain, gate, "tail", "10u", "1u", 2)
 row.mos("vss", "vss", "vss", "10u", "1u", 2)
-y = row.finish(tracks, order=("inp", "inn", "tail", "vss", "d1", "d2"))
+y = row.finish(tracks, order=("tail", "inp", "d1", "vss", "d2", "inn"))
 
 # GAIN STAGE, HYSTERESIS AND LOADS
 # The switches flank the pair, each on its own side; the loads sit side by side.
@@ -191,7 +191,7 @@ row.mos("d2", "o4", "hyst", "1u", "0.13u", 1)
 row.skip(2.0)
 row.resistor("d1", "vdd12", "2u", "12.825u", 1)
 row.resistor("d2", "vdd12", "2u", "12.825u", 1)
-y = row.finish(tracks, order=("vss", "tail2", "hyst", "d1", "d2", "n5", "o2", "o3", "o4", "vdd12"))
+y = row.finish(tracks, order=("d1", "vss", "d2", "tail2", "hyst", "n5", "o2", "o3", "o4", "vdd12"))
 
 # MIRROR LOAD
 # the output buffer's PMOS at the far end
@@ -209,7 +209,7 @@ height = row.finish(tracks, order=("vdd12", "n5", "o2", "o3", "o4", "out")) - RO
 
 # SPINES
 rows_end = max(t[2] for t in tracks) + 3.0
-order = ["inp", "inn", "tail", "tail2", "hyst", "d1", "d2", "n5", "o2", "o3", "o4", "out", "ib", "vdd12", "vss"]
+order = ["inp", "inn", "tail", "tail2", "hyst", "d1", "vdd12", "d2", "n5", "o2", "o3", "o4", "out", "ib", "vss"]
 spine = {}
 x = rows_end
 for net in order:

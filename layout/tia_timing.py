@@ -178,7 +178,7 @@ y = place("bias", row, ("vss", "high", "ib", "tail"))
 row = Row(y, "vss")
 row.mos("in", "high", "vss", "200u", "0.13u", 40, sets=2)
 row.mos("vdd12", "out", "in", "200u", "0.13u", 40, sets=2)
-y = place("clamp", row, ("in", "out", "high", "vdd12", "vss"))
+y = place("clamp", row, ("in", "high", "vss", "vdd12", "out"))
 
 # POWER-UP SENSE
 # XMps sits in its own well on the input, tied by this row's ntap.
@@ -196,7 +196,7 @@ for side in "abba":
     drain, gate = ("out", "in") if side == "a" else ("nref", "vref")
     row.mos(drain, gate, "tail", "16u", "1u", 2)
 row.mos("vss", "vss", "vss", "16u", "1u", 2)
-y = place("pair", row, ("in", "out", "vss", "tail", "vref", "nref"))
+y = place("pair", row, ("in", "vref", "tail", "vss", "nref", "out"))
 
 # MIRROR LOAD
 row = Row(y + 1.5, "vdd12", pmos=True)
