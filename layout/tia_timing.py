@@ -158,7 +158,7 @@ tracks = []
 rows = {}
 
 
-def place(name, row, order, **finish):
+def place(name, row, order):
     rows[name] = row
     return row.finish(tracks, order=order)
 
@@ -215,7 +215,6 @@ x = rows_end
 for net in ("ib", "tail", "high", "vref", "nref", "vdd12", "vss"):
     spine[net] = (x, x + width(net, 2))
     x += width(net, 2) + 1.0
-spines_end = x
 reach = {}
 for net, (x0, x1) in spine.items():
     bands = [t for t in tracks if t[0] == net]
