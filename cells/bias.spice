@@ -17,7 +17,7 @@ XMsnk_bpc_cas vbpc ibias_hv bpc_sink vss sg13_hv_nmos w=6u l=1u ng=1
 XMbp_src bp_mid vbp bp_deg vdd33 sg13_hv_pmos w=80u l=1u ng=8 ; one rgc unit, 24 uA
 XRbp_deg vdd33 bp_deg vss rppd w=1u l=16u ; 4.2 kOhm, as the unit in rgc
 XMbp_cas vbp vbpc bp_mid vdd33 sg13_hv_pmos w=80u l=0.6u ng=8 ; one rgc cascode unit, 0.3 uA/um
-XRbpc vdd33 bpc_mid vss rppd w=0.5u l=89.5u ; 46.5 kOhm, 0.28 V across the unit sources and their resistors
+XRbpc vdd33 bpc_mid vss rppd w=0.5u l=21.83u b=3 ; 46.5 kOhm, 0.28 V across the unit sources and their resistors; folded in four, same leff as 89.5 um
 XMbpc_diode vbpc vbpc bpc_mid vdd33 sg13_hv_pmos w=20u l=0.6u ng=2 ; cascode density, 0.3 uA/um
 
 * MIRROR HV BIAS
@@ -31,7 +31,7 @@ XMvac_ref_src vref_mid vbp vref_deg vdd33 sg13_hv_pmos w=40u l=1u ng=4 ; 12 uA
 XRvac_ref_deg vdd33 vref_deg vss rppd w=0.5u l=16u ; 8.3 kOhm
 XMvac_ref_cas vac_ref vbpc vref_mid vdd33 sg13_hv_pmos w=40u l=0.6u ng=4
 XMvac_replica vac_gate vac_gate vac_ref vac_ref sg13_hv_pmos w=20u l=1u ng=2 ; replica of the follower at 0.6 uA/um
-XRvac vac_gate vss vss rppd w=0.5u l=160u ; 83 kOhm
+XRvac vac_gate vss vss rppd w=0.5u l=19.365u b=7 ; 83 kOhm, folded in eight, same leff as 160 um
 XMvac_pull_src vpull_mid vbp vpull_deg vdd33 sg13_hv_pmos w=50u l=1u ng=5 ; 15 uA
 XRvac_pull_deg vdd33 vpull_deg vss rppd w=0.5u l=12.8u ; 6.7 kOhm
 XMvac_pull_cas vac vbpc vpull_mid vdd33 sg13_hv_pmos w=50u l=0.6u ng=5
