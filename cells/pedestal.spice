@@ -3,7 +3,7 @@
 * TRIM LOW-PASS
 * Spreads every change of slope of the trim over 30 us, so the cancellation below, which lags by
 * its gate filter, leaves a residual far under a millivolt at a reversal of the trim ramp.
-XRlp vtrim vtrim_f vss rppd w=0.5u l=1920u $ 1 MOhm, its noise into the sensor stays near 1.4 pA/rtHz
+XRlp vtrim vtrim_f vss rppd w=0.5u l=59.295u b=31 $ 1 MOhm, its noise into the sensor stays near 1.4 pA/rtHz; folded in 32, same leff as 1920 um
 XClp1 vtrim_f vss cap_cmim w=70.5u l=70.5u $ four of 7.5 pF make 30 pF, each under the kit's 5625 um2 per MIM
 XClp2 vtrim_f vss cap_cmim w=70.5u l=70.5u
 XClp3 vtrim_f vss cap_cmim w=70.5u l=70.5u
@@ -20,7 +20,7 @@ XMdn vtrim_f vtrim_f vtrim vss sg13_hv_nmos w=1u l=0.45u $ diode towards the pin
 * that fall into vtrim_f through XCr.
 XCpor1 vdd33 por33 cap_cmim w=57.7u l=57.7u $ two of 5 pF make 10 pF, lifts por33 with the supply
 XCpor2 vdd33 por33 cap_cmim w=57.7u l=57.7u
-XRpor por33 vss vss rppd w=0.5u l=3840u $ 2 MOhm, 20 us, so the release comes after the replica node has settled
+XRpor por33 vss vss rppd w=0.5u l=59.285u b=63 $ 2 MOhm, 20 us, so the release comes after the replica node has settled; folded in 64, same leff as 3840 um
 XMpn por33_n por33 vss vss sg13_hv_nmos w=1u l=1u $ inverter, trips near 0.8 V
 XMpp por33_n por33 vdd33 vdd33 sg13_hv_pmos w=1u l=1u
 * The switch sits in its own NWell tied to the pin. With its well on vdd33, both of its junctions
@@ -47,10 +47,10 @@ XMclamp x x vss vss sg13_lv_nmos w=0.5u l=2u $ clamp, off in use
 * OUTPUT MIRROR
 * Any voltage noise at x drives the replica too and comes out N times larger, so the mirror gate is
 * filtered at 160 kHz. The gate of the DC compensation sink is filtered the same way.
-XRf ncg gf vss rppd w=0.5u l=1920u $ 1 MOhm
+XRf ncg gf vss rppd w=0.5u l=59.295u b=31 $ 1 MOhm, folded as XRlp
 XCf gf vdd12 cap_cmim w=26u l=26u $ 1 pF
 XMout out gf vdd12 vdd12 sg13_lv_pmos w=16u l=2u ng=2 $ 32 times XMpd in W/L, N = 32
-XRg ib gs vss rppd w=0.5u l=1920u $ 1 MOhm
+XRg ib gs vss rppd w=0.5u l=59.295u b=31 $ 1 MOhm, folded as XRlp
 XCg gs vss cap_cmim w=26u l=26u $ 1 pF
 XMcomp out gs vss vss sg13_lv_nmos w=12.8u l=2u ng=2 $ 32 times XMi0, takes back the 8 uA that XMout adds
 
