@@ -240,7 +240,6 @@ class Row:
         return self.top + ROW_GAP
 
 
-
 tracks = []
 y = 0.0
 
@@ -282,6 +281,7 @@ y = row.finish(tracks)
 
 # RESISTORS
 # Folded in 32 (1 MOhm) and 64 (2 MOhm) segments, both ends at the bottom.
+resistor_base = y
 row = Row(y, "res")
 row.resistor("por33", "vss", "0.5u", "59.285u", bends=63)
 row.resistor("vtrim", "vtrim_f", "0.5u", "59.295u", bends=31)
@@ -290,12 +290,17 @@ row.resistor("ib", "gs", "0.5u", "59.295u", bends=31)
 y = row.finish(tracks)
 
 # CAPACITORS
-# The replica pair stands beside the low-pass block, so both see the same oxide. Its track to x is
-# the shortest and lies between vss and vtrim_f; the power-on nodes keep to the far side.
-row = Row(y, "cap")
+# The low-pass block lies over the rows, whose wiring stays at Metal4 and below, and its vss bottom
+# plate shields them. The other units keep their plates off the rows, with the replica pair right
+# above the low-pass block. The replica's track to x is the shortest and lies between vss and
+# vtrim_f; the power-on nodes keep to the far side.
+LOW_PASS = 70.5
+LOW_PASS_PITCH = LOW_PASS + 2.0
 LIFT = 24.0
+block = (1.0, 0.6)
+block_top = block[1] + 2 * LOW_PASS_PITCH - 1.4
+row = Row(max(y, block_top + 8.0 - LIFT), "cap")
 row.caps("x", "vtrim_f", 57.7, 1, 2, LIFT)
-row.caps("vtrim_f", "vss", 70.5, 2, 2, LIFT)
 row.caps("vdd33", "por33", 57.7, 1, 2, LIFT)
 row.caps("gf", "vdd12", 26, 1, 1, LIFT)
 row.caps("gs", "vss", 26, 1, 1, LIFT)
@@ -328,6 +333,31 @@ for net in order:
 for net, left, right, b0, b1, _ in tracks:
     if net not in spine:
         kit.rect(top, "Metal4", left, b0, right, b1)
+
+# LOW-PASS BLOCK
+# Both plates reach their spines through straps across the resistor row's upper part, where no track runs.
+bx, by = block
+unit = kit.pcell("cmim", w=f"{LOW_PASS}u", l=f"{LOW_PASS}u")
+for column in range(2):
+    for level in range(2):
+        top.add(gdstk.Reference(unit, (bx + column * LOW_PASS_PITCH, by + level * LOW_PASS_PITCH)))
+kit.rect(top, "Metal5", bx - 0.6, by - 0.6, bx + 2 * LOW_PASS_PITCH - 1.4, block_top)
+kit.rect(top, "TopMetal1", bx + LOW_PASS_PITCH - 4.0, by + 5.0, bx + LOW_PASS_PITCH + 2.0, by + 2 * LOW_PASS_PITCH - 7.0)
+
+strap = resistor_base + 30.0
+assert any(by + level * LOW_PASS_PITCH + 2.0 < strap < by + level * LOW_PASS_PITCH + LOW_PASS - 5.0 for level in range(2))
+x0, x1 = spine["vtrim_f"]
+kit.rect(top, "TopMetal1", x0 - 0.8, strap, bx + 5.0, strap + 3.0)
+kit.rect(top, "Metal5", x0 - 0.8, strap, x1 + 0.8, strap + 3.0)
+kit.rect(top, "TopVia1", (x0 + x1) / 2 - 0.21, strap + 1.9, (x0 + x1) / 2 + 0.21, strap + 2.32)
+kit.via(top, "Via4", x0, strap, x1, strap + 1.2)
+kit.via(top, "Via3", x0, strap, x1, strap + 1.2)
+
+strap += 15.0
+x0, x1 = spine["vss"]
+kit.rect(top, "Metal5", x0, strap, bx, strap + 3.0)
+kit.via(top, "Via4", x0, strap, x1, strap + 3.0)
+kit.via(top, "Via3", x0, strap, x1, strap + 3.0)
 
 kit.write(top, kit.ROOT / "build" / "layout" / "pedestal.gds")
 bbox = top.bounding_box()
