@@ -22,7 +22,7 @@ XCc nz out cap_cmim w=26u l=26u $ 1 pF, crossover near 60 MHz with the 0.8 feedb
 
 * FEEDBACK
 XRe out in vss rppd w=1u l=71u $ 18.4 kOhm, 545 mV at 100 pC at ss_hot, 9% above the full-scale row and 0.86 V at the output
-XCe1 out in cap_cmim w=30.1u l=30.1u $ two halves of CE = 2.75 pF, tau_E stays 49 ns
-XCe2 out in cap_cmim w=30.1u l=30.1u
+XCe1 in out cap_cmim w=30.1u l=30.1u $ two halves of CE = 2.75 pF, tau_E stays 49 ns; top plate on in, so the bottom plate's substrate capacitance sits on out
+XCe2 in out cap_cmim w=30.1u l=30.1u
 
 .ends tia_energy
