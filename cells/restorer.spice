@@ -7,7 +7,7 @@ XMfref pf ib nfref vss sg13_lv_nmos w=3.2u l=1u $ 3.6 uA into the fold gate line
 XRfref nfref vss vss rppd w=0.5u l=12u $ 6.25 kOhm
 XMfd pf pf sfd vdd12 sg13_lv_pmos w=16u l=8u $ fold gate line, the same device as the fold sources
 XRfd vdd12 sfd vss rppd w=1u l=96u $ 25 kOhm, 90 mV
-XMtp td pf stp vdd12 sg13_lv_pmos w=20u l=8u $ 1.25 times the fold current, so the loads carry a fixed share of it
+XMtp td pf stp vdd12 sg13_lv_pmos w=20u l=8u ng=2 $ two fingers, so the drawn device stays within the latch-up distance of its well tie; 1.25 times the fold current, so the loads carry a fixed share of it
 XRtp vdd12 stp vss rppd w=1u l=76.8u $ 20 kOhm, the same drop as XRfd
 XMtd td td vss vss sg13_lv_nmos w=4u l=4u $ long, so the tail copy does not depend on the drain voltage
 XMt1 tail1 td vss vss sg13_lv_nmos w=4u l=4u $ preamplifier tail near 4.5 uA, 1:1 with XMtd
@@ -47,8 +47,8 @@ XRlb tb vss vss rppd w=0.5u l=582.7u $ matches XRla
 * has a gm/gds below 50 in weak inversion even at 16 um.
 XMcc nc ca dc vss sg13_lv_nmos w=4u l=4u $ cascode, gate from the load tap
 XMdc vc cb dd vss sg13_lv_nmos w=4u l=4u $ matches XMcc
-XMc dc ta tail2 vss sg13_lv_nmos w=4u l=16u $ 4.5 nA a side, its gm with the preamplifier's gain sets the loop time constant near 3 us
-XMd dd tb tail2 vss sg13_lv_nmos w=4u l=16u $ matches XMc
+XMc dc ta tail2 vss sg13_lv_nmos w=4u l=16u ng=2 $ two fingers, drawn as two units in common centroid with XMd; 4.5 nA a side, its gm with the preamplifier's gain sets the loop time constant near 3 us
+XMd dd tb tail2 vss sg13_lv_nmos w=4u l=16u ng=2 $ matches XMc
 XMpc nc nc vdd12 vdd12 sg13_lv_pmos w=4u l=8u $ mirror load
 XMpd vc nc vdd12 vdd12 sg13_lv_pmos w=4u l=8u $ matches XMpc
 XCint1 vc vdd12 cap_cmim w=66.4u l=66.4u $ three of 6.6 pF make 20 pF, each under the kit's 5625 um2 per MIM

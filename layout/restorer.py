@@ -1,0 +1,419 @@
+import sys
+from pathlib import Path
+
+import gdstk
+
+sys.path.insert(0, str(Path(__file__).resolve().parent))
+import kit  # noqa: E402
+
+top = gdstk.Cell("restorer")
+
+# PITCHES
+X0 = 6.0
+DEVICE_GAP = 1.2
+ROW_GAP = 3.0
+TAP_TO_DEVICE = 2.5
+TRACK_SPACE = 0.6
+DROP_SPACE = 0.6
+SPINE_SPACE = 1.0
+LEG = 48.0  # target leg of a bent resistor (um)
+
+# drop, track and spine widths (um)
+HEAVY = {"vss": (1.6, 2.0, 3.0), "vdd12": (1.6, 2.0, 3.0)}
+SIGNAL = (0.6, 0.8, 1.0)
+
+
+def widths(net):
+    return HEAVY.get(net, SIGNAL)
+
+
+def shapes(cell, layer):
+    """Bounding boxes of one layer, duplicates dropped, left to right."""
+    boxes = {tuple(round(v, 4) for point in p.bounding_box() for v in point)
+             for p in cell.polygons if (p.layer, p.datatype) == kit.LAYER[layer]}
+    return sorted(boxes)
+
+
+def rppd(w, length):
+    """An rppd of the schematic's length, bent into an even number of legs once it is longer than one leg.
+
+    The kit's model takes a bend as 2 w / 1.85 + ps of straight body and its LVS deck as 2 w + ps,
+    so the legs are cut halfway between the two and both stay well within 1% of the schematic.
+    """
+    legs = 1 if length <= LEG * 1.1 else 2 * round(length / LEG / 2 + 0.499)
+    if legs == 1:
+        return kit.pcell("rppd", w=f"{w}u", l=f"{length}u")
+    bends = legs - 1
+    leg = round((length - (w + w / 1.85 + 0.18) * bends) / legs / 0.005) * 0.005
+    model = legs * leg + (2 * w / 1.85 + 0.18) * bends
+    deck = legs * leg + (2 * w + 0.18) * bends
+    assert abs(model / length - 1) < 0.008 and abs(deck / length - 1) < 0.008, (w, length, model, deck)
+    return kit.pcell("rppd", w=f"{w}u", l=f"{leg:.3f}u", b=str(bends))
+
+
+class Row:
+    """Devices side by side over one tap strip, with one Metal4 track per net over the row."""
+
+    def __init__(self, y, well, x=X0):
+        self.y = y
+        self.well = well
+        self.x = x
+        self.top = y
+        self.drops = []          # (net, x0, x1, y0, y1): Metal3 drop landing on Metal2 over y0..y1
+        self.device_y = y + 1.0 + TAP_TO_DEVICE
+        self.devices = []        # active boxes of the transistors, for tap and well
+
+    def mos(self, drain, gate, source, w, l, ng=1):
+        device = kit.pcell("pmos" if self.well == "vdd12" else "nmos", w=w, l=l, ng=str(ng))
+        active = max(shapes(device, "Activ"), key=lambda b: (b[2] - b[0]) * (b[3] - b[1]))
+        width, height = active[2], active[3]
+        x, y = self.x, self.device_y
+        top.add(gdstk.Reference(device, (x, y)))
+        fingers = [b for b in shapes(device, "GatPoly") if b[3] - b[1] > height]
+        finger_top = max(b[3] for b in fingers)
+        narrow = height < 0.9
+
+        # A narrow device has its source and drain contacts at the two ends of one long finger, so
+        # its stripes share one band and the gate drop goes between them.
+        pattern = [("s", source), ("g", gate), ("d", drain)] if narrow else [("s", source), ("d", drain), ("g", gate)]
+        used = sum(widths(net)[0] for _, net in pattern)
+        footprint = max(width, used + DROP_SPACE * len(pattern))
+        gap = (footprint - used) / len(pattern)
+
+        gate_band = (y + finger_top + 0.12, y + finger_top + 0.48)
+        if narrow:
+            ends = shapes(device, "Metal1")
+            band = (y - 0.05, y + 0.295)
+            stripe = {"s": band, "d": band, "g": gate_band}
+            half = x + footprint / 2
+            kit.rect(top, "Metal2", x, band[0], half - 0.2, band[1])
+            kit.rect(top, "Metal2", half + 0.2, band[0], x + footprint, band[1])
+            for box in (ends[0], ends[-1]):
+                center = x + (box[0] + box[2]) / 2
+                kit.via(top, "Via1", center - 0.145, band[0], center + 0.145, band[1])
+        else:
+            # source strips on the lower stripe, drain strips on the upper one
+            middle = y + height / 2
+            stripe = {"s": (y, middle - 0.15), "d": (middle + 0.15, y + height), "g": gate_band}
+            for key in ("s", "d"):
+                kit.rect(top, "Metal2", x, stripe[key][0], x + footprint, stripe[key][1])
+            strips = [b for b in shapes(device, "Metal1") if b[3] - b[1] > height - 0.01]
+            for index, box in enumerate(strips):
+                center = x + (box[0] + box[2]) / 2
+                y0, y1 = stripe["s" if index % 2 == 0 else "d"]
+                kit.via(top, "Via1", center - 0.145, y0, center + 0.145, y1)
+
+        # gate bar over the finger ends
+        left, right = x + fingers[0][0], x + fingers[-1][2]
+        kit.rect(top, "GatPoly", left, y + finger_top, right, y + finger_top + 0.6)
+        for box in fingers:
+            center = x + (box[0] + box[2]) / 2
+            kit.rect(top, "Cont", center - 0.08, y + finger_top + 0.22, center + 0.08, y + finger_top + 0.38)
+        kit.via(top, "Via1", left, gate_band[0], right, gate_band[1])
+        kit.rect(top, "Metal2", x, gate_band[0], x + footprint, gate_band[1])
+
+        position = x + gap / 2
+        for key, net in pattern:
+            self.drops.append((net, position, position + widths(net)[0]) + stripe[key])
+            position += widths(net)[0] + gap
+
+        self.devices.append((x, y, x + width, y + height))
+        self.top = max(self.top, y + finger_top + 1.0)
+        self.x = x + footprint + DEVICE_GAP
+        return device
+
+    def dummy(self, w, l, ng=1):
+        return self.mos(self.well, self.well, self.well, w, l, ng)
+
+    def resistor(self, device, first, second):
+        """An rppd PCell, upright; a bent one has both ends at the bottom."""
+        x, y = self.x + 0.2, self.device_y + 0.5
+        top.add(gdstk.Reference(device, (x, y)))
+        width = max(b[2] for b in shapes(device, "GatPoly"))
+        ends = shapes(device, "Metal1")
+        straight = len({round(b[1], 2) for b in ends}) == 2
+        if straight:
+            # the upper end comes down over the body, the lower end beside it
+            upper = max(ends, key=lambda b: b[1])
+            lower = min(ends, key=lambda b: b[1])
+            drop = min(widths(first)[0], width - 0.04)
+            center = x + (upper[0] + upper[2]) / 2
+            pad = (y + upper[1], y + upper[3])
+            kit.via(top, "Via1", x + upper[0], pad[0], x + upper[2], pad[1])
+            kit.rect(top, "Metal2", center - drop / 2, pad[0], center + drop / 2, pad[1] + 0.3)
+            self.drops.append((first, center - drop / 2, center + drop / 2, pad[0], pad[1] + 0.3))
+            pad = (y + lower[1], y + lower[3])
+            side = widths(second)[0]
+            kit.via(top, "Via1", x + lower[0], pad[0], x + lower[2], pad[1])
+            kit.rect(top, "Metal2", x + lower[0], pad[0] - 0.6, x + width + 0.8 + side, pad[1])
+            self.drops.append((second, x + width + 0.8, x + width + 0.8 + side, pad[0] - 0.6, pad[1]))
+            right = x + width + 0.8 + side
+            self.top = max(self.top, y + upper[3] + 0.5)
+        else:
+            ends = sorted(ends, key=lambda b: b[0])
+            pitch = ends[1][0] - ends[0][0]
+            for net, box in zip((first, second), ends):
+                drop = min(widths(net)[0], pitch - 0.25)
+                center = x + (box[0] + box[2]) / 2
+                pad = (y + box[1], y + box[3])
+                kit.via(top, "Via1", center - 0.145, pad[0], center + 0.145, pad[1])
+                kit.rect(top, "Metal2", center - drop / 2, pad[0] - 0.6, center + drop / 2, pad[1])
+                self.drops.append((net, center - drop / 2, center + drop / 2, pad[0] - 0.6, pad[1]))
+            right = x + width
+            self.top = max(self.top, y + device.bounding_box()[1][1] + 0.5)
+        self.x = right + 1.6
+        return device
+
+    def skip(self, distance):
+        self.x += distance
+
+    def finish(self, tracks, first=(), last=()):
+        """Tap strip and well under the transistors and the row's tracks; returns the next row's base.
+
+        Tracks stack up from the row's base in order of first use, except the nets named in first and
+        last, which go to the bottom and the top.
+        """
+        if self.devices:
+            x0 = min(b[0] for b in self.devices) - 1.0
+            x1 = max(b[2] for b in self.devices) + 1.0
+            tap = kit.pcell("ntap1" if self.well == "vdd12" else "ptap1", w=f"{x1 - x0 + 4.0:.2f}u", l="1u")
+            top.add(gdstk.Reference(tap, (x0 - 4.0, self.y)))
+            kit.via(top, "Via1", x0 - 3.6, self.y + 0.2, x0 - 2.0, self.y + 0.8)
+            self.drops.append((self.well, x0 - 3.6, x0 - 2.0, self.y + 0.2, self.y + 0.8))
+            if self.well == "vdd12":
+                y1 = max(b[3] for b in self.devices)
+                kit.rect(top, "NWell", x0 - 4.6, self.y - 0.6, x1 + 0.6, y1 + 0.6)
+
+        nets = []
+        for net, *_ in self.drops:
+            if net not in nets:
+                nets.append(net)
+        nets = [n for n in first if n in nets] + [n for n in nets if n not in first and n not in last] \
+            + [n for n in last if n in nets]
+        level = self.y
+        for net in nets:
+            x0 = min(d[1] for d in self.drops if d[0] == net)
+            x1 = max(d[2] for d in self.drops if d[0] == net)
+            band = (level, level + widths(net)[1])
+            tracks.append((net, x0, x1) + band)
+            for _, left, right, y0, y1 in (d for d in self.drops if d[0] == net):
+                kit.via(top, "Via2", left, y0, right, y1)
+                kit.rect(top, "Metal3", left, min(y0, band[0]), right, max(y1, band[1]))
+                kit.via(top, "Via3", left, band[0], right, band[1])
+            level = band[1] + TRACK_SPACE
+        self.top = max(self.top, level)
+        return self.top + ROW_GAP
+
+
+tracks = []
+y = 0.0
+
+# BIAS ROW
+# copies of ib, the tail mirror with dummies, the two long tail2 devices, and their resistors
+row = Row(y, "vss")
+row.mos("ib", "ib", "nb", "8u", "1u")
+row.mos("pg", "ib", "np", "8u", "1u")
+row.mos("pf", "ib", "nfref", "3.2u", "1u")
+row.mos("nfast", "ib", "vss", "1.5u", "2.5u")
+row.mos("tail2", "por", "nfast", "1u", "0.5u")
+row.mos("ncb", "ncb", "vss", "1u", "0.5u")
+row.mos("kg", "kg", "skd", "4u", "2u")
+row.dummy("4u", "4u")
+row.mos("td", "td", "vss", "4u", "4u")
+row.mos("tail1", "td", "vss", "4u", "4u")
+row.dummy("4u", "4u")
+row.mos("tail2", "ib", "nt2", "0.15u", "40u")
+row.mos("nt2", "ib", "vss", "0.15u", "40u")
+row.skip(3.0)
+row.resistor(rppd(0.5, 4.8), "nb", "vss")
+row.resistor(rppd(0.5, 4.8), "np", "vss")
+row.resistor(rppd(0.5, 12), "nfref", "vss")
+row.resistor(rppd(0.5, 104), "skd", "vss")
+row.resistor(rppd(0.5, 23.1), "sk", "vss")
+row.resistor(rppd(0.5, 529), "vcr", "ncb")
+row.resistor(rppd(0.5, 1920), "por", "vss")
+y = row.finish(tracks)
+
+# PREAMPLIFIER PAIR
+# XMa and XMb in two halves each, common centroid between dummies, with their input resistors
+row = Row(y, "vss")
+row.dummy("10u", "8u")
+for side in "abba":
+    drain, gate = ("fa", "ina") if side == "a" else ("fb", "inb")
+    row.mos(drain, gate, "tail1", "20u", "8u", 2)
+row.dummy("10u", "8u")
+row.skip(3.0)
+row.resistor(rppd(0.5, 38.4), "tout", "ina")
+row.resistor(rppd(0.5, 38.4), "vref", "inb")
+y = row.finish(tracks)
+
+# INTEGRATOR
+# XMc and XMd common centroid, the cascodes side by side, then the load strings a and b side by side
+row = Row(y, "vss")
+row.dummy("2u", "16u")
+for side in "cddc":
+    drain, gate = ("dc", "ta") if side == "c" else ("dd", "tb")
+    row.mos(drain, gate, "tail2", "2u", "16u")
+row.dummy("2u", "16u")
+row.dummy("4u", "4u")
+row.mos("nc", "ca", "dc", "4u", "4u")
+row.mos("vc", "cb", "dd", "4u", "4u")
+row.dummy("4u", "4u")
+row.skip(3.0)
+for first, second, length in (("fa", "ca", 146), ("fb", "cb", 146), ("ca", "ta", 292), ("cb", "tb", 292),
+                              ("ta", "vss", 582.7), ("tb", "vss", 582.7)):
+    row.resistor(rppd(0.5, length), first, second)
+y = row.finish(tracks)
+
+# FOLD SOURCES
+# XMfa and XMfb side by side between dummies, then the fold gate line and the tail copy, with
+# the matched source resistors
+row = Row(y, "vdd12")
+row.dummy("16u", "8u")
+row.mos("fa", "pf", "sfa", "16u", "8u")
+row.mos("fb", "pf", "sfb", "16u", "8u")
+row.dummy("16u", "8u")
+row.mos("pf", "pf", "sfd", "16u", "8u")
+row.mos("td", "pf", "stp", "20u", "8u", 2)
+row.skip(3.0)
+row.resistor(rppd(1, 96), "vdd12", "sfa")
+row.resistor(rppd(1, 96), "vdd12", "sfb")
+row.resistor(rppd(1, 96), "vdd12", "sfd")
+row.resistor(rppd(1, 76.8), "vdd12", "stp")
+y = row.finish(tracks)
+
+# PMOS GATE LINE AND MIRROR LOAD
+row = Row(y, "vdd12")
+row.mos("pg", "pg", "spg", "10u", "2u")
+row.mos("kg", "pg", "skp", "5u", "2u")
+row.mos("vcr", "pg", "scb", "2u", "2u")
+row.dummy("4u", "8u")
+row.mos("nc", "nc", "vdd12", "4u", "8u")
+row.mos("vc", "nc", "vdd12", "4u", "8u")
+row.dummy("4u", "8u")
+row.skip(3.0)
+row.resistor(rppd(0.5, 19.2), "vdd12", "spg")
+row.resistor(rppd(0.5, 38.4), "vdd12", "skp")
+row.resistor(rppd(0.5, 96), "vdd12", "scb")
+row.resistor(rppd(2, 26.9), "vdd12", "ss")
+row.resistor(rppd(0.5, 384), "kg", "kf")
+y = row.finish(tracks)
+
+# OUTPUT
+# The source and the cascoded sink sit in two short rows at the right, tin on the facing tracks,
+# so the timing input's wiring stays a few micrometres long.
+right = max(t[2] for t in tracks)
+row = Row(y, "vdd12", right - 24.0)
+row.mos("tin", "vc", "ss", "120u", "1u", 12)
+y = row.finish(tracks, last=("tin",))
+row = Row(y, "vss", right - 22.0)
+row.mos("nk", "kf", "sk", "18u", "2u", 2)
+row.mos("tin", "vcr", "nk", "10u", "0.5u", 2)
+height = row.finish(tracks, first=("tin",)) - ROW_GAP
+
+# SPINES
+# Metal3 verticals right of the rows; tin nearest the rows, the capacitor nets nearest the capacitors.
+PORTS = ("tin", "tout", "vref", "ib", "vdd12", "vss")
+CAP_NETS = ("vss", "vdd12", "por", "kf", "vc")
+rows_end = max(t[2] for t in tracks) + 2.0
+order = ["tin"]
+for net, *_ in tracks:
+    shared = sum(t[0] == net for t in tracks) > 1 or net in PORTS
+    if shared and net not in order and net not in CAP_NETS:
+        order.append(net)
+order += CAP_NETS
+spine = {}
+x = rows_end
+for net in order:
+    spine[net] = (x, x + widths(net)[2])
+    x += widths(net)[2] + SPINE_SPACE
+spines_end = x
+
+extent = {}
+for net in order:
+    bands = [t for t in tracks if t[0] == net]
+    extent[net] = [min(t[3] for t in bands), max(t[4] for t in bands)]
+    for _, left, _, b0, b1 in bands:
+        kit.rect(top, "Metal4", left, b0, spine[net][1], b1)
+        kit.via(top, "Via3", spine[net][0], b0, spine[net][1], b1)
+
+# nets that stay inside one row
+for net, left, right, b0, b1 in tracks:
+    if net not in spine:
+        kit.rect(top, "Metal4", left, b0, right, b1)
+
+# CAPACITORS
+# Two columns right of the spines: the integrator units on one vdd12 plate with XCkf above them,
+# and the power-on units on one por plate with XCpor above them. Metal4 straps reach each plate from
+# its spine, under the first column where they must; top plates come down through islands in the
+# gaps left of each column.
+INT, POR, KF = 66.4, 57.7, 73.0
+GAP = 2.0
+col1 = spines_end + 8.0
+col2 = col1 + KF + 0.6 + 8.0
+int_y = [0.6 + k * (INT + GAP) for k in range(3)]
+kf_y = int_y[-1] + INT + 0.6 + GAP + 0.6
+por_y = [0.6 + k * (POR + GAP) for k in range(3)]
+cpor_y = por_y[-1] + POR + 0.6 + GAP + 0.6
+for y0 in int_y:
+    top.add(gdstk.Reference(kit.pcell("cmim", w=f"{INT}u", l=f"{INT}u"), (col1, y0)))
+for y0 in por_y:
+    top.add(gdstk.Reference(kit.pcell("cmim", w=f"{POR}u", l=f"{POR}u"), (col2, y0)))
+top.add(gdstk.Reference(kit.pcell("cmim", w=f"{KF}u", l=f"{KF}u"), (col1, kf_y)))
+top.add(gdstk.Reference(kit.pcell("cmim", w=f"{POR}u", l=f"{POR}u"), (col2, cpor_y)))
+kit.rect(top, "Metal5", col1 - 0.6, 0.0, col1 + INT + 0.6, int_y[-1] + INT + 0.6)
+kit.rect(top, "Metal5", col2 - 0.6, 0.0, col2 + POR + 0.6, por_y[-1] + POR + 0.6)
+kit.rect(top, "TopMetal1", col1 + INT / 2 - 3.0, int_y[0] + INT / 2, col1 + INT / 2 + 3.0, int_y[-1] + INT / 2)
+kit.rect(top, "TopMetal1", col2 + POR / 2 - 3.0, por_y[0] + POR / 2, col2 + POR / 2 + 3.0, por_y[-1] + POR / 2)
+
+taken = [(t[0], t[1], spine[t[0]][1] if t[0] in spine else t[2], t[3], t[4]) for t in tracks]
+
+
+def strap(net, target, x_end):
+    """A Metal4 strap from the net's spine to x_end on the free band nearest above target."""
+    x0 = spine[net][0]
+    for step in range(2000):
+        y0 = target + 0.1 * step
+        y1 = y0 + 1.0
+        if all(t[4] + TRACK_SPACE <= y0 or t[3] >= y1 + TRACK_SPACE or t[2] < x0 or t[1] > x_end
+               for t in taken if t[0] != net):
+            taken.append((net, x0, x_end, y0 - 0.5, y1 + 0.5))
+            kit.rect(top, "Metal4", x0, y0, x_end, y1)
+            kit.via(top, "Via3", spine[net][0], y0, spine[net][1], y1)
+            extent[net] = [min(extent[net][0], y0), max(extent[net][1], y1)]
+            return y0, y1
+    raise SystemExit(f"no free band for {net}")
+
+
+def bottom_plate(net, plate_x, target):
+    y0, y1 = strap(net, target, plate_x + 10.0)
+    kit.via(top, "Via4", plate_x + 2.0, y0, plate_x + 10.0, y1)
+
+
+def top_plate(net, island_x, target_x, target):
+    y0, y1 = strap(net, target, island_x + 3.0)
+    kit.via(top, "Via4", island_x, y0, island_x + 3.0, y1)
+    metal5 = (island_x, y0 - 0.5, island_x + 3.0, y1 + 0.5)
+    kit.via(top, "TopVia1", *metal5)
+    kit.rect(top, "TopMetal1", metal5[0] - 0.5, metal5[1] - 0.5, metal5[2] + 0.5, metal5[3] + 0.5)
+    kit.rect(top, "TopMetal1", metal5[0], y0 - 0.5, target_x, y1 + 0.5)
+
+
+island1, island2 = spines_end + 2.0, col1 + KF + 0.6 + 2.5
+bottom_plate("vdd12", col1, int_y[0] + 8.0)
+top_plate("vc", island1, col1 + INT / 2, int_y[1] + INT / 2 - 0.5)
+bottom_plate("vss", col1, kf_y + 8.0)
+top_plate("kf", island1, col1 + KF / 2, kf_y + KF / 2 - 0.5)
+bottom_plate("por", col2, por_y[0] + 8.0)
+top_plate("vdd12", island2, col2 + POR / 2, por_y[1] + POR / 2 - 0.5)
+bottom_plate("vss", col2, cpor_y + 8.0)
+top_plate("por", island2, col2 + POR / 2, cpor_y + POR / 2 - 0.5)
+
+for net in order:
+    kit.rect(top, "Metal3", spine[net][0], extent[net][0], spine[net][1], extent[net][1])
+    if net in PORTS:
+        kit.pin(top, "Metal3", net, spine[net][0], extent[net][1] - 1.0, spine[net][1], extent[net][1])
+
+kit.write(top, kit.ROOT / "build" / "layout" / "restorer.gds")
+bbox = top.bounding_box()
+print(f"restorer {bbox[1][0] - bbox[0][0]:.1f} x {bbox[1][1] - bbox[0][1]:.1f} um")
