@@ -31,8 +31,9 @@ def group_key(model, drain, gate, source, bulk, params):
 
 
 def schematic_instances(cell):
-    """Instances of each group in the schematic, with their finger counts."""
+    """Instances of each group in the schematic, with their finger counts, names and drains."""
     counts = collections.defaultdict(list)
+    names = collections.defaultdict(list)
     inside = False
     for line in (ROOT / "cells" / f"{cell}.spice").read_text().splitlines():
         fields = line.split(";")[0].split("$")[0].split()
@@ -46,7 +47,8 @@ def schematic_instances(cell):
             params = dict(PARAM.findall(" ".join(fields[6:])))
             key = group_key(fields[5], *fields[1:5], params)
             counts[key].append(int(number(params.get("ng", "1"))))
-    return counts
+            names[key].append((fields[0], fields[1]))
+    return counts, names
 
 
 def straight(line):
@@ -86,7 +88,7 @@ def live(lines, devices):
 
 
 def merge(cell, source, target):
-    wanted = schematic_instances(cell)
+    wanted, names = schematic_instances(cell)
     groups = collections.OrderedDict()
     lines = []
     for line in Path(source).read_text().splitlines():
@@ -123,10 +125,15 @@ def merge(cell, source, target):
                              f" and {sum(split)} in the schematic")
         for part, ng in enumerate(split):
             share = ng / group["fingers"]
+            # The schematic's name and drain are kept, so the benches can probe the device's current.
+            name, drain, source = f"Xm{index}_{part}", near, far
+            if key in names:
+                name, drain = names[key][part]
+                source = far if drain == near else near
             devices.append(
-                f"Xm{index}_{part} {near} {gate} {far} {bulk} {model} w={finger * ng:.0f}n l={length}n ng={ng}"
-                f" ad={group['area'][near] * share:.4e} pd={group['perimeter'][near] * share:.4e}"
-                f" as={group['area'][far] * share:.4e} ps={group['perimeter'][far] * share:.4e} pre_layout=0")
+                f"{name} {drain} {gate} {source} {bulk} {model} w={finger * ng:.0f}n l={length}n ng={ng}"
+                f" ad={group['area'][drain] * share:.4e} pd={group['perimeter'][drain] * share:.4e}"
+                f" as={group['area'][source] * share:.4e} ps={group['perimeter'][source] * share:.4e} pre_layout=0")
     text = "\n".join(item for line in live(lines, devices) for item in (devices if line is None else [line]))
     Path(target).parent.mkdir(parents=True, exist_ok=True)
     Path(target).write_text(text + "\n")
