@@ -128,7 +128,7 @@ class Row:
                 kit.rect(top, "Metal2", center - drop / 2, pad[0] - 0.6, center + drop / 2, pad[1])
                 self.drops.append((net, center - drop / 2, center + drop / 2, pad[0] - 0.6, pad[1]))
             right = x + width
-            self.top = max(self.top, y + max(b[3] for b in shapes(device, "GatPoly")) + 0.8)
+            self.top = max(self.top, y + device.bounding_box()[1][1] + 0.5)
         self.x = right + 1.6
         return device
 
