@@ -92,9 +92,11 @@ class Row:
                 center = x + (box[0] + box[2]) / 2
                 kit.via(top, "Via1", center - 0.145, band[0], center + 0.145, band[1])
         else:
-            # source strips on the lower stripe, drain strips on the upper one
+            # Source strips on the lower stripe, drain strips on the upper one. Tall devices get wide
+            # gaps between the stripes, to keep the drain coupling down.
             middle = y + height / 2
-            stripe = {"s": (y, middle - 0.15), "d": (middle + 0.15, y + height), "g": gate_band}
+            split, inset = (0.5, 0.6) if height >= 4 else (0.15, 0.0)
+            stripe = {"s": (y, middle - split), "d": (middle + split, y + height - inset), "g": gate_band}
             for key in ("s", "d"):
                 kit.rect(top, "Metal2", x, stripe[key][0], x + footprint, stripe[key][1])
             strips = [b for b in shapes(device, "Metal1") if b[3] - b[1] > height - 0.01]
@@ -245,7 +247,8 @@ row.dummy("10u", "8u")
 row.skip(3.0)
 row.resistor(rppd(0.5, 38.4), "tout", "ina")
 row.resistor(rppd(0.5, 38.4), "vref", "inb")
-y = row.finish(tracks)
+# vss runs between tout and vref, so the timing output stays off the reference
+y = row.finish(tracks, first=("tout", "vss", "vref"))
 
 # INTEGRATOR
 # XMc and XMd common centroid, the cascodes side by side, then the load strings a and b side by side
