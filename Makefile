@@ -13,20 +13,32 @@ $(VENV)/.done: requirements.txt
 	touch $@
 
 # LAYOUT
-# The drawn core; KLayout makes each PCell, gdstk places and wires them.
-DRAWN := rgc aux_amp mirror
+# Every leaf cell is drawn; KLayout makes each PCell, gdstk places and wires them.
+DRAWN := rgc aux_amp bias mirror pedestal tia_timing restorer tia_energy comparator_t comparator_e
 LAYOUTS := $(DRAWN:%=build/layout/%.gds)
+MERGED := $(DRAWN:%=build/merged/%.spice)
 
-layout: $(LAYOUTS)
+# The GDS stays after its extraction, for DRC, LVS and the layout plot.
+.SECONDARY: $(LAYOUTS)
+
+# Cells are drawn and extracted on every core, since each PCell is a KLayout process of its own.
+JOBS := $(shell nproc)
+
+layout:
+	$(MAKE) -j$(JOBS) $(LAYOUTS)
 
 build/layout/%.gds: layout/%.py layout/kit.py layout/pcell_klayout.py | setup
 	$(PYTHON) layout/$*.py
 
 # Magic's extraction through the sign-off's LVS match, its fingers gathered into the schematic's
-# instances; the channel benches simulate these netlists for the drawn cells.
-extracted: layout
-	signoff extract layout/extract.toml $(DRAWN)
-	$(PYTHON) layout/fingers.py $(DRAWN)
+# instances; the channel benches simulate these netlists. A cell is extracted again only when its
+# layout or schematic changed, so a fault's build remakes the cell it edits.
+extracted:
+	$(MAKE) -j$(JOBS) $(MERGED)
+
+build/merged/%.spice: build/layout/%.gds cells/%.spice layout/extract.toml layout/fingers.py | setup
+	signoff extract layout/extract.toml $*
+	$(PYTHON) layout/fingers.py $*
 
 # MODEL
 # The channel's Verilog-A model, which the model bench fits and compares with the transistors.

@@ -5,7 +5,6 @@ import subprocess
 import sys
 
 START_TEMP = 27.0
-STANDARD_CELLS = "ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice"
 FAILED = [
     re.compile(r"^\s*Error", re.IGNORECASE),
     re.compile(r"Transient op started"),
@@ -49,15 +48,15 @@ def run(deck, folder, log_name):
 
 
 def includes(header=None, netlist=None):
-    """The corner's header, the cells and the kit's standard cells, as .include lines.
+    """The corner's header and the cells, as .include lines.
 
-    The header and netlist default to those that signoff names in the environment.
+    The header and netlist default to those that signoff names in the environment. The netlist
+    holds the board's TDC loads too, the kit's inverter extracted from its layout, because every
+    bench lists it among its cells.
     """
-    # The board's TDC loads are kit cells, which signoff gives a plain deck but not a command.
-    cells = pathlib.Path(os.environ["PDK_ROOT"]) / STANDARD_CELLS
     header = header or os.environ["SIGNOFF_HEADER"]
     netlist = netlist or os.environ["SIGNOFF_NETLIST"]
-    return [f".include {header}", f".include {netlist}", f".include {cells}"]
+    return [f".include {header}", f".include {netlist}"]
 
 
 def seed(folder, title, include_lines, circuit, temp):

@@ -63,12 +63,12 @@ def main():
     temp = float(os.environ["SIGNOFF_TEMP"])
     if not OSDI.is_file():
         raise SystemExit(f"{OSDI} is missing; make model compiles it")
-    header, netlist, cells = continuation.includes()
+    header, netlist = continuation.includes()
 
     # OPERATING POINT
     title, circuit, control = continuation.split_deck((DECKS / "peaks.sp").read_text(), ROOT)
-    nodeset = continuation.seed(folder, title, [header, netlist, cells], circuit, temp)
-    seeded = [header, netlist, cells, f".include {nodeset.name}"]
+    nodeset = continuation.seed(folder, title, [header, netlist], circuit, temp)
+    seeded = [header, netlist, f".include {nodeset.name}"]
 
     # BLOCK SIMULATIONS
     parts = continuation.split_deck((DECKS / "impedance.sp").read_text(), ROOT)

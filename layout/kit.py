@@ -38,11 +38,18 @@ def pcell(name, **params):
     key = f"{name}_{hashlib.sha1(text.encode()).hexdigest()[:10]}"
     path = BUILD / "pcells" / f"{key}.gds"
     if not path.exists():
+        # Cells are drawn in parallel, so each PCell is written aside and moved into place whole,
+        # and the kit's PCell library, which writes its preprocessed modules to the temporary
+        # folder under fixed names, gets a folder of its own.
         path.parent.mkdir(parents=True, exist_ok=True)
+        partial = path.with_suffix(f".{os.getpid()}.gds")
+        scratch = BUILD / "tmp" / str(os.getpid())
+        scratch.mkdir(parents=True, exist_ok=True)
         env = dict(os.environ, KLAYOUT_PATH=str(KLAYOUT_PATH), PCELL_NAME=name, PCELL_PARAMS=text,
-                   PCELL_OUT=str(path), PYTHONPYCACHEPREFIX=str(BUILD / "pycache"))
+                   PCELL_OUT=str(partial), PYTHONPYCACHEPREFIX=str(BUILD / "pycache"), TMPDIR=str(scratch))
         subprocess.run(["klayout", "-zz", "-r", str(Path(__file__).parent / "pcell_klayout.py")],
                        env=env, check=True, stdout=subprocess.DEVNULL)
+        os.replace(partial, path)
     cell = next(c for c in gdstk.read_gds(str(path)).cells if c.name == "device")
     cell.name = key
     for label in list(cell.labels):
