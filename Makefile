@@ -82,12 +82,13 @@ sensor-range: setup extracted
 # DATASHEET
 # The table of figures and the plots, from the sign-off run in build/signoff; RUN names that run.
 RUN ?= signoff run of the working tree
-datasheet: setup
+datasheet: setup layout
 	$(PYTHON) doc/figures.py build/signoff "$(RUN)"
 	$(PYTHON) doc/plots/zin.py build/signoff/kiesipm doc/zin.png
 	$(PYTHON) doc/plots/inl.py build/signoff/kiesipm doc/inl.png
 	$(PYTHON) doc/plots/timing.py build/signoff/kiesipm doc/timing.png
 	$(PYTHON) doc/plots/tot.py doc/tot-curve.csv doc/tot.png
+	$(PYTHON) doc/plots/layout.py doc/layout.png
 
 # GENERATED FILES
 gmid: setup

@@ -1,5 +1,5 @@
 #!/usr/bin/env python3
-"""Write the datasheet's table of figures from the values of a sign-off run of both configurations."""
+"""Write the datasheet's table of figures from the values of a sign-off run of the three configurations."""
 
 import csv
 import pathlib
@@ -8,16 +8,16 @@ import tomllib
 
 ROOT = pathlib.Path(__file__).resolve().parents[1]
 DATASHEET = ROOT / "doc" / "datasheet.rst"
-CONFIGS = ["kiesipm", "kiesipm_core"]
+CONFIGS = ["kiesipm", "kiesipm_channel", "kiesipm_core"]
 START = ".. figures start"
 END = ".. figures end"
 
 # SOURCES
-# Every channel bench simulates the drawn core from its extraction and the other blocks as
-# schematics; the model rows come from the Verilog-A model fitted at the corner.
-SOURCE = {"zin_core": "extracted core alone", "model": "model and extracted core",
+# Every channel bench simulates the ten drawn cells from their extraction; the model rows come
+# from the Verilog-A model fitted at the corner.
+SOURCE = {"zin_core": "extracted core alone", "model": "model and extracted cells",
           "model_full_scale": "model"}
-CHANNEL = "extracted core, schematic blocks"
+CHANNEL = "extracted cells"
 
 
 def rows(config):
