@@ -215,14 +215,15 @@ cases 21 to 31.
      - Once ``tia_energy`` is drawn, the RE fault's schematic-only patch stops reaching the
        simulation.
      - the fault would go uncaught after the drawing
-     - The patch must edit the layout script with the schematic when the cell is drawn.
-     - listed in the pending list until ``tia_energy`` is drawn
+     - The patch edits RE in the schematic and in the energy TIA's layout script together, and
+       both of its entries rebuild the extraction.
+     - ``energy_re_digit`` (``energy_gain``) and ``energy_re_digit_model`` (``model_full_scale``)
    * - 27
      - Seven MIM capacitors of the schematic cells exceed the kit's 5625 um2 per device.
      - no drawn cell can hold them
      - Split into units in ``pedestal``, ``restorer`` and ``tia_timing``; ``snr``, ``ramp``
        and ``pedestal_residual`` were run again.
-     - DRC of the cells once drawn
+     - DRC of the ten drawn cells in ``kiesipm_channel``
    * - 28
      - CI took 32 minutes and 196 CPU-minutes at four corners, about 245 with a fifth, past a
        2-core machine's limit.
