@@ -59,9 +59,9 @@ XCint3 vc vdd12 cap_cmim w=66.4u l=66.4u
 * After the 1.2 V supply rises, por jumps to three quarters of it and decays through 1 MOhm, which
 * adds a much larger integrator tail for about 10 us. It settles a start far off the balance point,
 * where the normal tail would need about a millisecond to slew the 20 pF.
-XCpor_up1 vdd12 por cap_cmim w=57.7u l=57.7u $ 5 pF units, three up and one down
-XCpor_up2 vdd12 por cap_cmim w=57.7u l=57.7u
-XCpor_up3 vdd12 por cap_cmim w=57.7u l=57.7u
+XCpor_up1 por vdd12 cap_cmim w=57.7u l=57.7u $ 5 pF units, three up and one down; top plate on por, so the vdd12 bottom plate faces the rows under it
+XCpor_up2 por vdd12 cap_cmim w=57.7u l=57.7u
+XCpor_up3 por vdd12 cap_cmim w=57.7u l=57.7u
 XCpor por vss cap_cmim w=57.7u l=57.7u
 XRpor por vss vss rppd w=0.5u l=1920u $ 1 MOhm, 20 us with the four units
 XMfs tail2 por nfast vss sg13_lv_nmos w=1u l=0.5u $ switch, off with por at ground

@@ -232,8 +232,6 @@ row.resistor(rppd(0.5, 4.8), "np", "vss")
 row.resistor(rppd(0.5, 12), "nfref", "vss")
 row.resistor(rppd(0.5, 104), "skd", "vss")
 row.resistor(rppd(0.5, 23.1), "sk", "vss")
-row.resistor(rppd(0.5, 529), "vcr", "ncb")
-row.resistor(rppd(0.5, 1920), "por", "vss")
 y = row.finish(tracks)
 
 # PREAMPLIFIER PAIR
@@ -270,7 +268,8 @@ y = row.finish(tracks)
 
 # FOLD SOURCES
 # XMfa and XMfb side by side between dummies, then the fold gate line and the tail copy, with
-# the matched source resistors
+# the matched source resistors, and the cascode-gate and power-on resistors in the space left of
+# the integrator's load strings
 row = Row(y, "vdd12")
 row.dummy("16u", "8u")
 row.mos("fa", "pf", "sfa", "16u", "8u")
@@ -283,6 +282,8 @@ row.resistor(rppd(1, 96), "vdd12", "sfa")
 row.resistor(rppd(1, 96), "vdd12", "sfb")
 row.resistor(rppd(1, 96), "vdd12", "sfd")
 row.resistor(rppd(1, 76.8), "vdd12", "stp")
+row.resistor(rppd(0.5, 529), "vcr", "ncb")
+row.resistor(rppd(0.5, 1920), "por", "vss")
 y = row.finish(tracks)
 
 # PMOS GATE LINE AND MIRROR LOAD
@@ -303,19 +304,22 @@ row.resistor(rppd(0.5, 384), "kg", "kf")
 y = row.finish(tracks)
 
 # OUTPUT
-# The source and the cascoded sink sit in two short rows at the right, tin on the facing tracks,
-# so the timing input's wiring stays a few micrometres long.
+# The source and the cascoded sink sit in two short rows at the right, above the gate line's tracks
+# and beside its resistors, tin on the facing tracks, so the timing input's wiring stays a few
+# micrometres long.
 right = max(t[2] for t in tracks)
+y = max(t[4] for t in tracks) + ROW_GAP
 row = Row(y, "vdd12", right - 24.0)
 row.mos("tin", "vc", "ss", "120u", "1u", 12)
 y = row.finish(tracks, last=("tin",))
 row = Row(y, "vss", right - 22.0)
 row.mos("nk", "kf", "sk", "18u", "2u", 2)
 row.mos("tin", "vcr", "nk", "10u", "0.5u", 2)
-height = row.finish(tracks, first=("tin",)) - ROW_GAP
+row.finish(tracks, first=("tin",))
 
 # SPINES
-# Metal3 verticals right of the rows; tin nearest the rows, the capacitor nets nearest the capacitors.
+# Metal3 verticals right of the rows; tin nearest the rows, the capacitor nets at the far side,
+# where few tracks cross them and their plates come down.
 PORTS = ("tin", "tout", "vref", "ib", "vdd12", "vss")
 CAP_NETS = ("vss", "vdd12", "por", "kf", "vc")
 rows_end = max(t[2] for t in tracks) + 2.0
@@ -346,71 +350,83 @@ for net, left, right, b0, b1 in tracks:
         kit.rect(top, "Metal4", left, b0, right, b1)
 
 # CAPACITORS
-# Two columns right of the spines: the integrator units on one vdd12 plate with XCkf above them,
-# and the power-on units on one por plate with XCpor above them. Metal4 straps reach each plate from
-# its spine, under the first column where they must; top plates come down through islands in the
-# gaps left of each column.
+# Three shelves over the rows, whose wiring stays at Metal4 and below: the integrator units, the
+# power-on units that go up with the supply, then XCpor and XCkf. Every unit has its bottom plate on
+# vdd12 or vss, so the plates that face the rows are quiet. The first two shelves share one vdd12
+# plate and the third has a vss plate. Top plates are joined on TopMetal1.
 INT, POR, KF = 66.4, 57.7, 73.0
 GAP = 2.0
-col1 = spines_end + 8.0
-col2 = col1 + KF + 0.6 + 8.0
-int_y = [0.6 + k * (INT + GAP) for k in range(3)]
-kf_y = int_y[-1] + INT + 0.6 + GAP + 0.6
-por_y = [0.6 + k * (POR + GAP) for k in range(3)]
-cpor_y = por_y[-1] + POR + 0.6 + GAP + 0.6
-for y0 in int_y:
-    top.add(gdstk.Reference(kit.pcell("cmim", w=f"{INT}u", l=f"{INT}u"), (col1, y0)))
-for y0 in por_y:
-    top.add(gdstk.Reference(kit.pcell("cmim", w=f"{POR}u", l=f"{POR}u"), (col2, y0)))
-top.add(gdstk.Reference(kit.pcell("cmim", w=f"{KF}u", l=f"{KF}u"), (col1, kf_y)))
-top.add(gdstk.Reference(kit.pcell("cmim", w=f"{POR}u", l=f"{POR}u"), (col2, cpor_y)))
-kit.rect(top, "Metal5", col1 - 0.6, 0.0, col1 + INT + 0.6, int_y[-1] + INT + 0.6)
-kit.rect(top, "Metal5", col2 - 0.6, 0.0, col2 + POR + 0.6, por_y[-1] + POR + 0.6)
-kit.rect(top, "TopMetal1", col1 + INT / 2 - 3.0, int_y[0] + INT / 2, col1 + INT / 2 + 3.0, int_y[-1] + INT / 2)
-kit.rect(top, "TopMetal1", col2 + POR / 2 - 3.0, por_y[0] + POR / 2, col2 + POR / 2 + 3.0, por_y[-1] + POR / 2)
+LEFT = 0.6
+int_y = 0.6
+por_y = int_y + INT + GAP
+last_y = por_y + POR + GAP
+int_x = [LEFT + k * (INT + GAP) for k in range(3)]
+por_x = [LEFT + k * (POR + GAP) for k in range(3)]
+kf_x = LEFT + POR + GAP
+for x0 in int_x:
+    top.add(gdstk.Reference(kit.pcell("cmim", w=f"{INT}u", l=f"{INT}u"), (x0, int_y)))
+for x0 in por_x:
+    top.add(gdstk.Reference(kit.pcell("cmim", w=f"{POR}u", l=f"{POR}u"), (x0, por_y)))
+top.add(gdstk.Reference(kit.pcell("cmim", w=f"{POR}u", l=f"{POR}u"), (LEFT, last_y)))
+top.add(gdstk.Reference(kit.pcell("cmim", w=f"{KF}u", l=f"{KF}u"), (kf_x, last_y)))
 
+# bottom plates
+int_end = int_x[-1] + INT + 0.6
+por_end = por_x[-1] + POR + 0.6
+kf_end = kf_x + KF + 0.6
+kit.rect(top, "Metal5", LEFT - 0.6, int_y - 0.6, int_end, int_y + INT + 0.6)
+kit.rect(top, "Metal5", LEFT - 0.6, int_y + INT, por_end, por_y + POR + 0.6)
+kit.rect(top, "Metal5", LEFT - 0.6, last_y - 0.6, kf_end, last_y + KF + 0.6)
+
+# top plates: bars across the gaps of each shelf, and one up into XCpor
+for x0 in int_x[1:]:
+    kit.rect(top, "TopMetal1", x0 - 4.0, int_y + 5.0, x0 + 2.0, int_y + INT - 5.0)
+for x0 in por_x[1:]:
+    kit.rect(top, "TopMetal1", x0 - 4.0, por_y + 5.0, x0 + 2.0, por_y + POR - 5.0)
+kit.rect(top, "TopMetal1", LEFT + POR / 2 - 3.0, por_y + POR - 5.0, LEFT + POR / 2 + 3.0, last_y + 5.0)
+
+# DROPS TO THE SPINES
+# Each plate reaches its spine through a tab at the right edge of its shelf, across the spine field,
+# and comes down where no other net's Metal4 track crosses the spine. A top plate lands on a Metal5
+# island over its spine.
+BAND = 3.0
 taken = [(t[0], t[1], spine[t[0]][1] if t[0] in spine else t[2], t[3], t[4]) for t in tracks]
 
 
-def strap(net, target, x_end):
-    """A Metal4 strap from the net's spine to x_end on the free band nearest above target."""
-    x0 = spine[net][0]
-    for step in range(2000):
-        y0 = target + 0.1 * step
-        y1 = y0 + 1.0
-        if all(t[4] + TRACK_SPACE <= y0 or t[3] >= y1 + TRACK_SPACE or t[2] < x0 or t[1] > x_end
+def landing(net, low, high):
+    x0, x1 = spine[net]
+    for step in range(int((high - low - BAND) / 0.1) + 1):
+        y0 = low + 0.1 * step
+        y1 = y0 + BAND
+        if all(t[4] + TRACK_SPACE <= y0 or t[3] >= y1 + TRACK_SPACE or t[2] < x0 or t[1] > x1
                for t in taken if t[0] != net):
-            taken.append((net, x0, x_end, y0 - 0.5, y1 + 0.5))
-            kit.rect(top, "Metal4", x0, y0, x_end, y1)
-            kit.via(top, "Via3", spine[net][0], y0, spine[net][1], y1)
+            taken.append((net, x0, x1, y0, y1))
+            kit.via(top, "Via3", x0, y0, x1, y1)
+            kit.via(top, "Via4", x0, y0, x1, y1)
             extent[net] = [min(extent[net][0], y0), max(extent[net][1], y1)]
             return y0, y1
-    raise SystemExit(f"no free band for {net}")
+    raise SystemExit(f"no free band for {net} between {low} and {high}")
 
 
-def bottom_plate(net, plate_x, target):
-    y0, y1 = strap(net, target, plate_x + 10.0)
-    kit.via(top, "Via4", plate_x + 2.0, y0, plate_x + 10.0, y1)
+def bottom_plate(net, plate_end, low, high):
+    y0, y1 = landing(net, low, high)
+    kit.rect(top, "Metal5", plate_end - 1.0, y0, spine[net][1], y1)
 
 
-def top_plate(net, island_x, target_x, target):
-    y0, y1 = strap(net, target, island_x + 3.0)
-    kit.via(top, "Via4", island_x, y0, island_x + 3.0, y1)
-    metal5 = (island_x, y0 - 0.5, island_x + 3.0, y1 + 0.5)
-    kit.via(top, "TopVia1", *metal5)
-    kit.rect(top, "TopMetal1", metal5[0] - 0.5, metal5[1] - 0.5, metal5[2] + 0.5, metal5[3] + 0.5)
-    kit.rect(top, "TopMetal1", metal5[0], y0 - 0.5, target_x, y1 + 0.5)
+def top_plate(net, plate_end, low, high):
+    y0, y1 = landing(net, low, high)
+    x0, x1 = spine[net]
+    island = (x0 - 0.5, y0 - 0.5, x1 + 0.5, y1 + 0.5)
+    kit.rect(top, "Metal5", *island)
+    kit.via(top, "TopVia1", *island)
+    kit.rect(top, "TopMetal1", plate_end - 2.0, island[1] - 0.5, island[2] + 0.5, island[3] + 0.5)
 
 
-island1, island2 = spines_end + 2.0, col1 + KF + 0.6 + 2.5
-bottom_plate("vdd12", col1, int_y[0] + 8.0)
-top_plate("vc", island1, col1 + INT / 2, int_y[1] + INT / 2 - 0.5)
-bottom_plate("vss", col1, kf_y + 8.0)
-top_plate("kf", island1, col1 + KF / 2, kf_y + KF / 2 - 0.5)
-bottom_plate("por", col2, por_y[0] + 8.0)
-top_plate("vdd12", island2, col2 + POR / 2, por_y[1] + POR / 2 - 0.5)
-bottom_plate("vss", col2, cpor_y + 8.0)
-top_plate("por", island2, col2 + POR / 2, cpor_y + POR / 2 - 0.5)
+bottom_plate("vdd12", int_end, int_y + 4.0, int_y + INT / 2)
+top_plate("vc", int_end - 0.6, int_y + INT / 2 + 2.0, int_y + INT - 4.0)
+top_plate("por", por_end - 0.6, por_y + 4.0, por_y + POR - 4.0)
+top_plate("kf", kf_end - 0.6, last_y + 4.0, last_y + 22.0)
+bottom_plate("vss", kf_end, last_y + 24.0, last_y + 44.0)
 
 for net in order:
     kit.rect(top, "Metal3", spine[net][0], extent[net][0], spine[net][1], extent[net][1])
