@@ -12,6 +12,13 @@ let points = 11
 let count = 0
 set worst = 0
 
+* OPERATING POINT FALLBACK
+* With vdd12 at zero Newton can fail to reach the operating point from the previous state, and
+* ngspice then takes it from a transient, by default 10 us long. That stopped inside the pedestal's
+* 20 us power-on pulse, with the bypass switch still on and its charging currents taken for the
+* trim current (8.7 uA at ss_cold). The fallback runs 1 ms here, so the pulse has decayed.
+optran 1 1 1 1u 1m 0
+
 * SUPPLY STATES
 * A dead supply is held at 0 V, so any path from the pin into its rail shows in full. Each state
 * solves its own operating point, and the trim sweep then steps on from it.

@@ -69,6 +69,32 @@ the pin carries more channel charge when it turns off.
 
 `ramp` was not run at tt, ss_cold or ff_cold, and no figure here is from the extracted core.
 
+## Operating point with vdd12 at zero
+
+### What failed
+
+With every cell drawn and extracted, the sign-off (CI of a94f7d6) read 9.41 uA at ss_cold for the
+state with vdd12 at zero and vdd33 up, and 8.75 uA in a rerun after the restorer was redrawn,
+against about 1e-7 uA at the other corners and before the drawing. Only some trim points of the
+sweep read high, alternating with points near 1e-13 A.
+
+### Cause
+
+Newton failed to reach that state from the previous one (vdd33 at zero), and so did gmin and
+source stepping, so ngspice took the operating point from its transient fallback, which runs
+10 us by default. That stops inside the pedestal's power-on pulse (2 MOhm and 10 pF, 20 us):
+`por33` still stood at 1.91 V, the bypass switch was on, and the charging currents of the
+low-pass were taken as the trim current. A fresh operating point at the same trim, or a sweep that
+steps on from a good point, reads 8e-14 A. The extraction changed only the path that Newton took.
+
+### Fix
+
+The bench sets the fallback to 1 ms (`optran`), so the power-on pulse has decayed before the
+operating point is taken. Ramping the live supply up in DC steps instead failed in the same way.
+`signoff sim signoff/kiesipm.toml trim_current` on every extracted cell then read 9.7e-8 uA (tt),
+1.7e-7 uA (ss_hot), 3.7e-4 uA (ss_cold, the one corner that still takes the fallback, whose slower
+nodes are not fully settled after 1 ms), 1.0e-7 uA (ff_cold) and 1.7e-7 uA (ff_hot).
+
 ## Open outside the pedestal
 
 `design/pedestal/trim_current.py` prints the supply currents beside the trim current. With vdd33
