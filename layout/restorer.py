@@ -63,7 +63,9 @@ class Row:
         self.device_y = y + 1.0 + TAP_TO_DEVICE
         self.devices = []        # active boxes of the transistors, for tap and well
 
-    def mos(self, drain, gate, source, w, l, ng=1):
+    def mos(self, drain, gate, source, w, l, ng=1, strapped=False):
+        """One device; a strapped one gets no source drop, its source stripe being joined on Metal2,
+        and its drain stripe only reaches from its drain strips to the drain's drop."""
         device = kit.pcell("pmos" if self.well == "vdd12" else "nmos", w=w, l=l, ng=str(ng))
         active = max(shapes(device, "Activ"), key=lambda b: (b[2] - b[0]) * (b[3] - b[1]))
         width, height = active[2], active[3]
@@ -85,25 +87,27 @@ class Row:
             ends = shapes(device, "Metal1")
             band = (y - 0.05, y + 0.295)
             stripe = {"s": band, "d": band, "g": gate_band}
-            half = x + footprint / 2
-            kit.rect(top, "Metal2", x, band[0], half - 0.2, band[1])
-            kit.rect(top, "Metal2", half + 0.2, band[0], x + footprint, band[1])
+            contacts = []
             for box in (ends[0], ends[-1]):
                 center = x + (box[0] + box[2]) / 2
                 kit.via(top, "Via1", center - 0.145, band[0], center + 0.145, band[1])
+                contacts.append(center)
         else:
             # Source strips on the lower stripe, drain strips on the upper one. Tall devices get wide
             # gaps between the stripes, to keep the drain coupling down.
             middle = y + height / 2
             split, inset = (0.5, 0.6) if height >= 4 else (0.15, 0.0)
             stripe = {"s": (y, middle - split), "d": (middle + split, y + height - inset), "g": gate_band}
-            for key in ("s", "d"):
+            for key in ("s", "d") if not strapped else ("s",):
                 kit.rect(top, "Metal2", x, stripe[key][0], x + footprint, stripe[key][1])
             strips = [b for b in shapes(device, "Metal1") if b[3] - b[1] > height - 0.01]
+            drain_ends = []
             for index, box in enumerate(strips):
                 center = x + (box[0] + box[2]) / 2
                 y0, y1 = stripe["s" if index % 2 == 0 else "d"]
                 kit.via(top, "Via1", center - 0.145, y0, center + 0.145, y1)
+                if index % 2:
+                    drain_ends += [center - 0.145, center + 0.145]
 
         # gate bar over the finger ends
         left, right = x + fingers[0][0], x + fingers[-1][2]
@@ -114,10 +118,20 @@ class Row:
         kit.via(top, "Via1", left, gate_band[0], right, gate_band[1])
         kit.rect(top, "Metal2", x, gate_band[0], x + footprint, gate_band[1])
 
+        # A narrow device's band reaches from each end contact only to that terminal's drop.
         position = x + gap / 2
         for key, net in pattern:
-            self.drops.append((net, position, position + widths(net)[0]) + stripe[key])
+            if not (strapped and key == "s"):
+                self.drops.append((net, position, position + widths(net)[0]) + stripe[key])
+            if strapped and key == "d":
+                ends = drain_ends + [position, position + widths(net)[0]]
+                kit.rect(top, "Metal2", min(ends), stripe["d"][0], max(ends), stripe["d"][1])
+            if narrow and key in "sd":
+                contact = contacts[0] if key == "s" else contacts[1]
+                ends = [contact - 0.145, contact + 0.145, position, position + widths(net)[0]]
+                kit.rect(top, "Metal2", min(ends), band[0], max(ends), band[1])
             position += widths(net)[0] + gap
+        self.source_stripe = (x, x + footprint) + stripe["s"]
 
         self.devices.append((x, y, x + width, y + height))
         self.top = max(self.top, y + finger_top + 1.0)
@@ -211,21 +225,17 @@ tracks = []
 y = 0.0
 
 # BIAS ROW
-# copies of ib, the tail mirror with dummies, the two long tail2 devices, and their resistors
+# copies of ib and the tail mirror with dummies, and their resistors
 row = Row(y, "vss")
 row.mos("ib", "ib", "nb", "8u", "1u")
 row.mos("pg", "ib", "np", "8u", "1u")
 row.mos("pf", "ib", "nfref", "3.2u", "1u")
-row.mos("nfast", "ib", "vss", "1.5u", "2.5u")
-row.mos("tail2", "por", "nfast", "1u", "0.5u")
 row.mos("ncb", "ncb", "vss", "1u", "0.5u")
 row.mos("kg", "kg", "skd", "4u", "2u")
 row.dummy("4u", "4u")
 row.mos("td", "td", "vss", "4u", "4u")
 row.mos("tail1", "td", "vss", "4u", "4u")
 row.dummy("4u", "4u")
-row.mos("tail2", "ib", "nt2", "0.15u", "40u")
-row.mos("nt2", "ib", "vss", "0.15u", "40u")
 row.skip(3.0)
 row.resistor(rppd(0.5, 4.8), "nb", "vss")
 row.resistor(rppd(0.5, 4.8), "np", "vss")
@@ -249,12 +259,24 @@ row.resistor(rppd(0.5, 38.4), "vref", "inb")
 y = row.finish(tracks, first=("tout", "vss", "vref"))
 
 # INTEGRATOR
-# XMc and XMd common centroid, the cascodes side by side, then the load strings a and b side by side
+# The tail devices, XMc and XMd common centroid, the cascodes side by side, then the load strings a
+# and b side by side. The pair runs at 4.5 nA a side, so tail2, dc and dd must stay a few
+# micrometres long: each femtofarad there is charged through one side of the pair whenever a large
+# event steers it, and the integrator keeps that charge as a baseline step.
 row = Row(y, "vss")
+row.mos("nt2", "ib", "vss", "0.15u", "40u")
+row.mos("nfast", "ib", "vss", "1.5u", "2.5u")
+row.mos("tail2", "ib", "nt2", "0.15u", "40u")
+row.mos("tail2", "por", "nfast", "1u", "0.5u")
 row.dummy("2u", "16u")
+stripes = []
 for side in "cddc":
     drain, gate = ("dc", "ta") if side == "c" else ("dd", "tb")
-    row.mos(drain, gate, "tail2", "2u", "16u")
+    row.mos(drain, gate, "tail2", "2u", "16u", strapped=True)
+    stripes.append(row.source_stripe)
+# the pair's sources joined on Metal2 across the gaps, so tail2 has one short drop and track to its sinks
+kit.rect(top, "Metal2", stripes[0][0], stripes[0][2], stripes[-1][1], stripes[0][3])
+row.drops.append(("tail2", stripes[0][0] + 0.2, stripes[0][0] + 0.2 + widths("tail2")[0]) + stripes[0][2:])
 row.dummy("2u", "16u")
 row.dummy("4u", "4u")
 row.mos("nc", "ca", "dc", "4u", "4u")
@@ -264,7 +286,8 @@ row.skip(3.0)
 for first, second, length in (("fa", "ca", 146), ("fb", "cb", 146), ("ca", "ta", 292), ("cb", "tb", 292),
                               ("ta", "vss", 582.7), ("tb", "vss", 582.7)):
     row.resistor(rppd(0.5, length), first, second)
-y = row.finish(tracks)
+# each drain track between its own gate and the other drain, the power-on gate away from both
+y = row.finish(tracks, first=("por", "nfast", "nt2", "ib", "vss", "tail2", "ta", "dc", "dd", "tb"))
 
 # FOLD SOURCES
 # XMfa and XMfb side by side between dummies, then the fold gate line and the tail copy, with
