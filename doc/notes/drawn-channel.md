@@ -84,3 +84,50 @@ extraction, as intermediate files.
 `layout/kit.py` gives each KLayout process its own temporary folder under `build/layout/tmp` and
 writes each PCell under a name of its own before moving it into place. The Makefile keeps the GDS
 (`.SECONDARY`). A cold build of the ten cells takes about 2 minutes on 8 cores.
+
+## Baseline sag on the drawn restorer
+
+### What failed
+
+With every cell extracted, `events` at tt read a baseline sag of 5.74 mV on the first cut of the
+restorer and 7.15 mV on its compacted redraw, against the project's 2 mV and 1.37 mV with the
+restorer as its schematic (every other cell extracted). The timing baseline stepped down a little
+at every large event of the train.
+
+### Cause
+
+The integrator pair runs at 4.5 nA a side. A large event drives the preamplifier into saturation
+and one integrator gate up by a few hundred millivolts, and the common source `tail2` follows it.
+The charge of `tail2`'s capacitance then flows through the one side that is on, and the
+integrator keeps it on its 20 pF as a correction step. On the way back both sides are off until
+the 9 nA tail has discharged the node, so nothing cancels it. We found the node by removing the
+extracted capacitors of groups of nets from a copy of the merged netlist, one `events` run at tt
+each:
+
+| capacitors removed | sag (mV) |
+|---|---|
+| none (compacted redraw) | 7.15 |
+| every capacitor between signal nets | 4.86 |
+| those, and every capacitor on tail2, dc and dd | 1.50 |
+| those, and every capacitor on nc and vc | 4.78 |
+| those, and every capacitor on the preamplifier's nets | 5.04 |
+| every capacitor of the cell | 1.33 |
+
+With `tail2`'s tracks running to a spine at the far side of the cell it carried 127 fF of wiring;
+`dc` and `dd`, the cascode sources, matter far less (3.42 mV with only theirs removed, against
+1.81 mV with only `tail2`'s).
+
+### Attempts
+
+| layout | tail2 wiring (fF) | sag (mV) |
+|---|---|---|
+| compacted redraw | 127 | 7.15 |
+| tail devices moved from the bias row into the integrator row, beside the pair | 48 | 3.44 |
+| the same with the drain tracks ordered beside their own gates | 54 | 3.77 |
+| the pair's four sources strapped on Metal2 across the gaps, one drop for tail2 | 37 | 2.88 |
+| the pair's drain stripes and the tail devices' bands only as long as their drops need | 29 | 2.65 |
+
+The row stays open at 2.65 mV (`signoff/pending`). What is left on `tail2` is mostly the source
+stripes over the four 16 um long devices of the common-centroid pair. A smaller swing of the
+integrator gates during an event, or a pair with shorter devices, would be the next levers; both
+change the circuit and every restorer row with it.
