@@ -113,9 +113,9 @@ each:
 | those, and every capacitor on the preamplifier's nets | 5.04 |
 | every capacitor of the cell | 1.33 |
 
-With `tail2`'s tracks running to a spine at the far side of the cell it carried 127 fF of wiring;
-`dc` and `dd`, the cascode sources, matter far less (3.42 mV with only theirs removed, against
-1.81 mV with only `tail2`'s).
+With `tail2`'s tracks running to a spine at the far side of the cell it carried 127 fF of wiring.
+On the layout of the second attempt below (3.77 mV), removing only the capacitors of `dc` and `dd`,
+the cascode sources, gave 3.42 mV, and removing only those of `tail2` gave 1.81 mV.
 
 ### Attempts
 
