@@ -107,7 +107,8 @@ The sign-off of commit 9426ee7 took 22.8 minutes of wall time on 8 cores and 131
 and extraction of the ten cells and the tests included, so the simulation alone took less), for
 the three configurations at five corners with every row, mismatch sample and planted fault.
 Divided over 2 cores that is about 65 minutes, an estimate that has not been run on a 2-core
-machine.
+machine. The last whole run, of commit d7b063e (it differs in the README, datasheet, plots and
+pending list only, and gave the same figures), took 25.0 minutes and 143 CPU-minutes.
 
 `make crossed` runs each block's shortest bench, `ramp` included, at six crossings of the
 specification's ranges that no locked corner combines (ss at -20 C with low supplies and bcs
