@@ -108,13 +108,18 @@ def main():
     control = [parts[2][0], f"pre_osdi {OSDI}", *parts[2][1:]]
     output = simulate(folder, "behaviour", [parts[0], header, ".include model.spice", *parts[1], *control])
     model = peaks(output, "model_peak", "behaviour")
+    board = peaks(output, "model_board_peak", "behaviour")
 
     # AGREEMENT
+    # The model driven by ideal sources, then through the board's source resistances.
     errors = [abs(m / t - 1) * 100 for m, t in zip(model, transistor)]
-    for charge, t, m, e in zip(CHARGES_PC, transistor, model, errors):
-        print(f"# {charge} pC: transistors {t:.3f} mV, model {m:.3f} mV, {e:.2f}%")
+    board_errors = [abs(b / t - 1) * 100 for b, t in zip(board, transistor)]
+    for charge, t, m, e, b, f in zip(CHARGES_PC, transistor, model, errors, board, board_errors):
+        print(f"# {charge} pC: transistors {t:.3f} mV, model {m:.3f} mV, {e:.2f}%, "
+              f"model through source resistances {b:.3f} mV, {f:.2f}%")
     print(f"full_scale_mv = {model[-1]:.2f}")
     print(f"peak_error_pct = {max(errors):.3f}")
+    print(f"board_peak_error_pct = {max(board_errors):.3f}")
 
 
 if __name__ == "__main__":
