@@ -250,3 +250,9 @@ cases 21 to 31.
      - The switch sits in its own NWell on the trim pin (design note on the trim pin with a
        supply at zero).
      - ``trim_current`` row (1 uA) with vdd33, vdd12 or both at zero
+   * - 32
+     - The model returned the sensor current through its trim pin, so a 1 kOhm trim source left
+       its energy peak 77% low.
+     - the model misleads its users
+     - The current returns through a node held at the trim voltage.
+     - ``model_board`` row

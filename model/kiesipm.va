@@ -6,7 +6,7 @@ module kiesipm(in, vtrim, vref_t, vref_e, vth_t, vth_e, out_t, out_e, tout, eout
   input vref_t, vref_e, vth_t, vth_e, vdd12, vss;
   output out_t, out_e, tout, eout;
   electrical in, vtrim, vref_t, vref_e, vth_t, vth_e, out_t, out_e, tout, eout, vdd12, vss;
-  electrical node, timing1, timing2, energy1, energy2, restore, state_t, state_e;
+  electrical node, trim, timing1, timing2, energy1, energy2, restore, state_t, state_e;
 
   // INPUT IMPEDANCE
   parameter real r_in = 9.0 from (0:inf);           // ohm, plateau of the regulated input
@@ -34,7 +34,7 @@ module kiesipm(in, vtrim, vref_t, vref_e, vth_t, vth_e, out_t, out_e, tout, eout
   parameter real tau_comp = 2n from (0:inf);        // s, comparator delay
 
   branch (in, node) series;
-  branch (node, vtrim) plateau, loop;
+  branch (node, trim) plateau, loop;
 
   real current, timing, energy, target_t, target_e;
 
@@ -46,7 +46,10 @@ module kiesipm(in, vtrim, vref_t, vref_e, vth_t, vth_e, out_t, out_e, tout, eout
 
   analog begin
     // INPUT IMPEDANCE
-    // r_in parallel with l_loop, then l_series; the pin current is the series branch's.
+    // r_in parallel with l_loop, then l_series; the pin current is the series branch's. It
+    // returns to vss through an internal node held at the trim voltage, so the vtrim pin draws
+    // no current, as the chip's does.
+    V(trim, vss) <+ V(vtrim, vss);
     V(series) <+ l_series * ddt(I(series));
     I(plateau) <+ V(plateau) / r_in;
     V(loop) <+ l_loop * ddt(I(loop));

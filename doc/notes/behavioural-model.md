@@ -1,8 +1,9 @@
 # Behavioural model
 
 `model/kiesipm.va` is the channel as OpenVAF compiles it, built from continuous-time pieces only.
-The pin current flows through the input impedance to `vtrim`, and each branch is a chain of
-first-order sections driven by that current:
+The pin current flows through the input impedance to an internal node held at the trim voltage,
+so the `vtrim` pin draws no current, and each branch is a chain of first-order sections driven by
+that current:
 
 - Input impedance: `r_in` in parallel with `l_loop`, then `l_series`. Below a few megahertz the
   aux amplifier's gain makes the input look like `l_loop` (about 280 nH at tt), the plateau
