@@ -56,10 +56,22 @@ The limits are set by ss_cold at the low end (55 degrees at about 215 pF) and by
 high end (about 3.95 nF), and with a 20 pF sensor the margin is negative, so the loop would
 oscillate.
 
+The start-up figure is the input node's settling after a 1 us rise of vdd12, with vdd33 rising in
+1 us beside it or over the 10 us before it. The timing branch is ready only once the restorer has
+settled, and its fast settling needs a fast vdd12 edge. After a supply rise of 100 us or more, or a
+short dropout, the timing comparator stays blind long after the supplies settle.
+
+vdd33 must be quiet. Its ripple near 7 MHz reaches the timing output amplified, and a few
+millivolts there fire the timing comparator with no charge.
+
 The timing threshold is set at the baseline plus the response to 50 fC, and the energy threshold
-at the baseline plus the response to 0.5 pC. At tt the timing comparator has 1.5 mV of
-hysteresis and 3.0 ns of delay at 10 mV overdrive, and the energy comparator 1.6 mV and 4.8 ns
-(design note on the comparator hysteresis, schematic).
+at the baseline plus the response to 0.5 pC. Each channel's thresholds are set from that channel's
+own baseline, because with mismatch one common energy threshold at the nominal 0.5 pC level misses
+1 pC events in some channels. At tt the timing comparator has 1.5 mV of hysteresis and 3.0 ns of
+delay at 10 mV overdrive, and the energy comparator 1.6 mV and 4.8 ns. These are schematic figures
+(design note on the comparator hysteresis), and the hysteresis is read on a 15 mV/us triangle,
+which adds the comparator's delay. The drawn comparators are slower, and a slow input sees less
+hysteresis.
 The timing baseline is held at ``vref_t`` by a slow restorer against mirror mismatch and up to
 5 uA of sensor dark current, and a trim ramp of 1 mV/us does not move it by more than 1 mV.
 
@@ -164,7 +176,9 @@ The energy output undershoots after an event by the charge that its AC coupling 
 the undershoot decays with ``tau_ac`` (1.3 us to 1.9 us by corner, model bench in CI of 9426ee7).
 We count the energy dead time from the event's start until the output stays within 1% of the
 100 pC peak of its baseline (the INL limit), so that a following event's peak is off by less than
-that. The figures below
+that. This bounds the following event's TIA peak only. The ToT pulse of a small event after a
+large one can be shortened or lost for longer, because the undershoot lowers its baseline against
+the fixed threshold. The figures below
 are from the model (``make tot-curve`` at commit fef9258, its record in ``doc/tot-curve.md``). A
 300 pC event drives the energy TIA past its output range, which the model carries as a static
 limit on the output. The overload has not been run on transistors.
@@ -285,7 +299,7 @@ swing_e     energy output range (mV)                 877     756     759     107
 =========== ======================================== ======= ======= ======= ======= =======
 
 The model's energy peak is within 2.18% (tt), 2.20% (ss_hot), 1.75% (ss_cold), 2.19% (ff_cold) and
-2.39% (ff_hot) of the transistors' from 1 pC to 100 pC, worst at 100 pC in each case. The model is
+2.39% (ff_hot) of the transistors' at 1, 3, 10, 30 and 100 pC, the charges compared. The model is
 linear below its output range, so it does not reproduce the transistors' 0.2% INL and must not
 be used to predict it. The comparators are tanh discriminators with 1.5 mV of hysteresis and a
 2 ns time constant, which are the model's defaults, not fitted values.

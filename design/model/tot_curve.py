@@ -134,7 +134,9 @@ def write(records, source):
         "",
         "The energy threshold is the baseline plus the model's own 0.5 pC response. The dead time runs from "
         f"the event's start until the energy output stays within {SETTLED:.0%} of the 100 pC peak of its "
-        "baseline. The INL is taken over "
+        "baseline. This bounds the following event's TIA peak only. The ToT pulse of a small event after a "
+        "large one can be shortened or lost for longer, because the undershoot lowers its baseline against "
+        "the fixed threshold. The INL is taken over "
         f"{len(INL_PC)} charges from 1 pC to 100 pC, twenty a decade.",
         "",
         "| corner | model bench peak error (%) | gain_e (ohm) | full scale (mV) | INL, fine steps (%) "

@@ -102,6 +102,10 @@ channel bench but `startup` and `trim_current` runs through `benches/continuatio
 seeds it from a DC sweep of the temperature out of 27 C (see the design note on the operating
 point at ss_cold).
 
+The `startup` row is the input node's settling after a fast rise of both supplies. The timing
+comparator is ready only once the restorer has settled, and after a supply rise of 100 us or more,
+or a short dropout, that takes far longer (datasheet, Operating conditions).
+
 The sign-off of commit 9426ee7 took 22.8 minutes of wall time on 8 cores and 131 CPU-minutes
 (user and system time of the whole of `.ci/run` under `/usr/bin/time`, with set-up, the drawing
 and extraction of the ten cells and the tests included, so the simulation alone took less), for
@@ -134,13 +138,15 @@ largest of the seven cells drawn after the core. The planted layout fault (the e
 as two units) fails LVS, and the planted start-up fault fails `startup`.
 
 The model rows compare `model/kiesipm.va`, fitted at each corner from block simulations of the
-channel, with the transistors on the energy peak from 1 pC to 100 pC; the model runs high by 1.7%
-(ss_cold) to 2.4% (ff_hot), worst at 100 pC. Most of that loss is already in the current into the
-pin, which the input stage passes late at 100 pC, the mirror adds about 0.7% and the energy TIA none
+channel, with the transistors on the energy peak at 1, 3, 10, 30 and 100 pC, the charges compared;
+the model is within 1.7% (ss_cold) to 2.4% (ff_hot) of them. At 100 pC the transistors fall below
+the model. Most of that loss is already in the current into the pin, which the input stage passes
+late at 100 pC, the mirror adds about 0.7% and the energy TIA none
 (design note on the behavioural model, split at ff_hot with the core extracted and the other cells
 as schematics). `make tot-curve` (commit fef9258, the same netlists) records
 the model's ToT from 0.5 pC to 300 pC and its energy dead time, the time until the energy output
-stays within 1% of the 100 pC peak of its baseline: 3.29 us after 100 pC and 5.01 us after a 300 pC
+stays within 1% of the 100 pC peak of its baseline, which bounds the next event's TIA peak but not
+its ToT pulse: 3.29 us after 100 pC and 5.01 us after a 300 pC
 overload at tt, and at most 3.84 us and 5.95 us (ss_hot) over the five corners (`doc/tot-curve.md`).
 
 The planted circuit faults aim at the short `energy_gain` bench. The energy copy drawn at 1/20 in
