@@ -16,7 +16,7 @@ END = ".. figures end"
 # Every channel bench simulates the ten drawn cells from their extraction; the model rows come
 # from the Verilog-A model fitted at the corner.
 SOURCE = {"zin_core": "extracted core alone", "model": "model and extracted cells",
-          "model_full_scale": "model"}
+          "model_board": "model and extracted cells", "model_full_scale": "model"}
 CHANNEL = "extracted cells"
 
 

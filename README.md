@@ -41,7 +41,7 @@ low-pass. The GDS is built by `make layout` and never committed.
 
 ## Results
 
-The figures below come from `.ci/run` of commit 9426ee7 on a clean clone, that is `signoff run`
+The figures below come from `.ci/run` of commit 9354264 on a clean clone, that is `signoff run`
 of the three configurations at the five locked corners. All ten cells are simulated from Magic's
 capacitance extraction of their layouts, with the fingers gathered into the schematic's
 instances, and the kit's inverter that loads each comparator output from its layout too; the
@@ -73,10 +73,11 @@ beside the specification's, and `signoff/pending` holds what is not met or not b
 | events_tt (event errors) | 0 | 0 |  |  |  |  |
 | power (mW) | <= 16 | 15.03 |  |  |  |  |
 | jitter, stretch (ps rms) | <= 20 | 513 | 621 | 509 | 436 | 586 |
-| model, Verilog-A against transistors (%) | <= 3 | 2.18 | 2.20 | 1.75 | 2.19 | 2.39 |
+| model, Verilog-A against transistors (%) | <= 3 | 2.185 | 2.198 | 1.749 | 2.191 | 2.388 |
 | project: full_scale_margin (mV) | >= 525 | 591 | 589 | 585 | 590 | 587 |
 | project: energy_gain (mV/pC) | 5.4 to 6.6 | 6.06 | 6.04 | 5.98 | 6.06 | 6.02 |
 | project: model_full_scale, model (mV) | >= 500 | 604 | 602 | 595 | 603 | 601 |
+| project: model_board, model's trim and references through 1 kOhm (%) | <= 3 | 2.185 | 2.198 | 1.749 | 2.191 | 2.388 |
 | project: powerup_drain (V) | <= 1.32 | 0.89 | 0.90 | 1.02 | 0.85 | 0.69 |
 | project: powerup_timing_input (V) | <= 1.32 | 1.08 | 1.06 | 1.17 | 1.06 | 0.93 |
 | project: release_step (mV) | <= 1 | 0.15 | 0.13 | 0.14 | 0.17 | 0.11 |
@@ -106,13 +107,13 @@ The `startup` row is the input node's settling after a fast rise of both supplie
 comparator is ready only once the restorer has settled, and after a supply rise of 100 us or more,
 or a short dropout, that takes far longer (datasheet, Operating conditions).
 
-The sign-off of commit 9426ee7 took 22.8 minutes of wall time on 8 cores and 131 CPU-minutes
+The sign-off of commit 9354264 took 13.5 minutes of wall time on 8 cores and 76 CPU-minutes
 (user and system time of the whole of `.ci/run` under `/usr/bin/time`, with set-up, the drawing
 and extraction of the ten cells and the tests included, so the simulation alone took less), for
 the three configurations at five corners with every row, mismatch sample and planted fault.
-Divided over 2 cores that is about 65 minutes, an estimate that has not been run on a 2-core
-machine. The last whole run, of commit d7b063e (it differs in the README, datasheet, plots and
-pending list only, and gave the same figures), took 25.0 minutes and 143 CPU-minutes.
+Earlier whole runs of nearly the same benches, of commits 9426ee7 and d7b063e, took 22.8 and 25.0
+minutes and 131 and 143 CPU-minutes, so the CPU time varies with the machine. Divided over 2
+cores the largest is about 72 minutes, an estimate that has not been run on a 2-core machine.
 
 `make crossed` runs each block's shortest bench, `ramp` included, at six crossings of the
 specification's ranges that no locked corner combines (ss at -20 C with low supplies and bcs
@@ -139,7 +140,9 @@ as two units) fails LVS, and the planted start-up fault fails `startup`.
 
 The model rows compare `model/kiesipm.va`, fitted at each corner from block simulations of the
 channel, with the transistors on the energy peak at 1, 3, 10, 30 and 100 pC, the charges compared;
-the model is within 1.7% (ss_cold) to 2.4% (ff_hot) of them. At 100 pC the transistors fall below
+the model is within 1.7% (ss_cold) to 2.4% (ff_hot) of them, with ideal sources (`model`) and with
+its trim pin, references and thresholds driven through 1 kOhm (`model_board`) alike, because its
+trim pin draws no current. At 100 pC the transistors fall below
 the model. Most of that loss is already in the current into the pin, which the input stage passes
 late at 100 pC, the mirror adds about 0.7% and the energy TIA none
 (design note on the behavioural model, split at ff_hot with the core extracted and the other cells

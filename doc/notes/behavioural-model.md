@@ -22,7 +22,8 @@ The model bench (`benches/model.py`) fits the parameters at its corner. One AC a
 whole channel gives Zin, the timing and the energy transimpedances from the pin current, and a DC
 sweep of both TIAs with their bias cell gives each output's limit. The bench then runs the
 transistors and the model at 1, 3, 10, 30 and 100 pC and prints the worst relative error of the
-energy peak.
+energy peak, once for the model on ideal sources and once for a second model channel whose trim
+pin, references and thresholds are driven through 1 kOhm.
 
 ## What the model leaves out
 

@@ -32,3 +32,5 @@ pin through 1 kOhm with no capacitor and its references and thresholds through 1
   no capacitor in place of the board's 10 ohm and 100 nF: every peak equal to the board's to the
   six digits printed (591.216 mV at 100 pC), so the row compares the model with the board's
   transistor peaks.
+- CI of 9354264 (extracted cells): `model_board` reads the same as `model` at every corner, 1.749%
+  (ss_cold) to 2.388% (ff_hot).
