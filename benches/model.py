@@ -49,6 +49,10 @@ def peaks(output, prefix, name):
         raise SystemExit(str(error))
 
 
+def percent_errors(model, transistor):
+    return [abs(m / t - 1) * 100 for m, t in zip(model, transistor)]
+
+
 def fitted(name, fit_function, *data):
     try:
         params, worst = fit_function(*data)
@@ -111,9 +115,9 @@ def main():
     board = peaks(output, "model_board_peak", "behaviour")
 
     # AGREEMENT
-    # The model driven by ideal sources, then through the board's source resistances.
-    errors = [abs(m / t - 1) * 100 for m, t in zip(model, transistor)]
-    board_errors = [abs(b / t - 1) * 100 for b, t in zip(board, transistor)]
+    # The model driven by ideal sources, then with its trim, references and thresholds through 1 kOhm.
+    errors = percent_errors(model, transistor)
+    board_errors = percent_errors(board, transistor)
     for charge, t, m, e, b, f in zip(CHARGES_PC, transistor, model, errors, board, board_errors):
         print(f"# {charge} pC: transistors {t:.3f} mV, model {m:.3f} mV, {e:.2f}%, "
               f"model through source resistances {b:.3f} mV, {f:.2f}%")
