@@ -135,10 +135,12 @@ class Row:
     def skip(self, distance):
         self.x += distance
 
-    def finish(self, tracks):
-        """Tap strip, oxide, well and the row's tracks; returns the next row's base."""
+    def finish(self, tracks, tap_to=X0):
+        """Tap strip, oxide, well and the row's tracks; returns the next row's base. The tap strip
+        runs to tap_to where that is further than the row's own devices."""
         tap_net = self.well
-        tap = kit.pcell("ntap1" if tap_net == "vdd33" else "ptap1", w=f"{self.well_end - X0 + 5.0:.2f}u", l="1u")
+        tap_end = max(self.well_end, tap_to)
+        tap = kit.pcell("ntap1" if tap_net == "vdd33" else "ptap1", w=f"{tap_end - X0 + 5.0:.2f}u", l="1u")
         top.add(gdstk.Reference(tap, (X0 - 5.0, self.y)))
         self.drops.append((tap_net, X0 - 4.5, X0 - 2.5, self.y + 0.03, self.y + 0.97))
         kit.via(top, "Via1", X0 - 4.5, self.y + 0.03, X0 - 2.5, self.y + 0.97)
@@ -191,15 +193,17 @@ for side in ("p", "n", "n", "p"):
 row.mos("Mncas_p", "diode", "vbnc", "sink_p", "200u", "0.6u", 10)
 row.mos("Mncas_n", "out", "vbnc", "sink_n", "200u", "0.6u", 10)
 y = row.finish(tracks)
+nmos_end = row.well_end
 
 # INPUT PAIR
-# common centroid over four rows of six
-for pattern in ("pnnppn", "nppnnp", "nppnnp", "pnnppn"):
+# Common centroid over four rows of six. The first row's tap strip runs on over the cascodes at the
+# NMOS row's right end, whose 20 um fingers reach more than 20 um from their own strip (LU.b).
+for index, pattern in enumerate(("pnnppn", "nppnnp", "nppnnp", "pnnppn")):
     row = Row(y, "vss")
     for side in pattern:
         fold, gate = ("fold_p", "inp") if side == "p" else ("fold_n", "inn")
         row.mos(f"Min_{side}", fold, gate, "tail", "350u", "0.45u", 35)
-    y = row.finish(tracks)
+    y = row.finish(tracks, tap_to=nmos_end if index == 0 else X0)
 y += 2.0
 
 # PMOS CASCODES

@@ -132,10 +132,12 @@ commit b54bd3b with the core extracted and the other cells as schematics, record
 (ss_cold) and 17 uA at the source end (ss_hot); no seed missed or added a pulse, and the worst
 baseline stood 1.19 mV from `vref_t` (design note on the restorer spread).
 
-The ten cells are DRC clean in the kit's KLayout deck and matched by Magic and netgen through
-`kiesipm_channel`, and hold 0.402 mm2 in all; the datasheet gives each cell's size and area. The
-input stage (`rgc` 54269 um2, `aux_amp` 88077 um2) is 35% of it, and the restorer (72155 um2) the
-largest of the seven cells drawn after the core. The planted layout fault (the energy copy drawn
+The ten cells pass the DRC that `kiesipm_channel` runs (the kit's KLayout decks) and are matched
+by Magic and netgen through it; two of the kit's rules that those decks do not flag, the latch-up
+ties (LU.b) and the space beside wide Metal3 (M3.e), are met by drawing (design note on two kit
+rules that the sign-off's DRC does not flag). The cells hold 0.402 mm2 in all; the datasheet
+gives each cell's size and area. The input stage (`rgc` 54269 um2, `aux_amp` 88077 um2) is 35% of
+it, and the restorer (72155 um2) the largest of the seven cells drawn after the core. The planted layout fault (the energy copy drawn
 as two units) fails LVS, and the planted start-up fault fails `startup`.
 
 The model rows compare `model/kiesipm.va`, fitted at each corner from block simulations of the

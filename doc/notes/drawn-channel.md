@@ -5,7 +5,9 @@ The seven cells after the core (`bias`, `pedestal`, `tia_timing`, `restorer`, `t
 the kit's PCells made one at a time in KLayout, device rows over their tap strips, drops to
 Metal3, one Metal4 track a net and Metal3 spines. Matched devices sit in common-centroid or
 mirrored rows with shorted dummies at both ends, and the MIM units lie over the rows or beside
-them. Every cell passes the kit's DRC deck and LVS in `kiesipm_channel`.
+them. Every cell passes the DRC that `kiesipm_channel` runs (the kit's KLayout decks) and its LVS;
+two rules those decks do not flag are in the design note on two kit rules that the sign-off's DRC
+does not flag.
 
 ## Bent resistors in LVS
 
