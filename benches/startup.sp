@@ -1,5 +1,5 @@
 startup: power-up from zero supplies, settling of the input node, the timing input peak and the release of the trim bypass
-.param vtrim=1.95 vth_t=1.0 vth_e=0
+.param vtrim=1.95 vth_t=0 vth_e=0
 .include benches/board.spice
 .include benches/sensor.spice
 .include cells/channel.spice
@@ -22,10 +22,11 @@ set step_worst = 0
 * The judgement uses vtrim and a fixed half of the aux bias, never the end of the run.
 let aux_half = 1.35e-3
 
-* The thresholds sit where neither TIA output passes after vdd12 is up, because a comparator's
-* hysteresis snap stops the run with "timestep too small" (timing at 0.75 V, energy at 0.35 V at
-* ff_cold). The 10 ns step is for the same reason: the aux fold node jumps when the pair leaves
-* full steering, and 20 ns steps stall there at tt.
+* Both thresholds sit at 0 V, below anything either TIA output reaches once vdd12 is up, because a
+* comparator's hysteresis snap can stop the run with "timestep too small" (the timing output
+* passes 1.0 V during start-up at ss_cold, the energy output 0.35 V at ff_cold). The 10 ns step
+* is for the same reason: the aux fold node jumps when the pair leaves full steering, and 20 ns
+* steps stall there at tt.
 foreach rise 1 10
   if $rise = 1
     alter @vsup33[pwl] = [ 0 0 1u $&supply33 ]

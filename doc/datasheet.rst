@@ -58,8 +58,10 @@ oscillate.
 
 The start-up figure is the input node's settling after a 1 us rise of vdd12, with vdd33 rising in
 1 us beside it or over the 10 us before it. The timing branch is ready only once the restorer has
-settled, and its fast settling needs a fast vdd12 edge. After a supply rise of 100 us or more, or a
-short dropout, the timing comparator stays blind long after the supplies settle.
+settled, and its fast settling needs a fast vdd12 edge. Before that the timing output can pass any
+threshold (it rises to 1.04 V during start-up at ss_cold, startup bench on extracted cells), so
+``out_t`` may fire while the channel starts. After a supply rise of 100 us or more, or a short
+dropout, the timing comparator stays blind long after the supplies settle.
 
 vdd33 must be quiet. Its ripple near 7 MHz reaches the timing output amplified, and a few
 millivolts there fire the timing comparator with no charge.
@@ -247,10 +249,12 @@ note on the aux amplifier's noise), and IB and Isub are 0.6 mA each by design.
 Layout
 ------
 
-Every leaf cell is drawn, DRC clean in the kit's KLayout deck and matched by Magic and netgen in
-the ``kiesipm_channel`` sign-off of CI of 9426ee7, which gives the areas below. The cells are not
-yet placed in a top level; the wire loads of the channel's netlist stand for the routing between
-them.
+Every leaf cell is drawn, passes the DRC that the ``kiesipm_channel`` sign-off runs (the kit's
+KLayout decks) and is matched by Magic and netgen in it. Two of the kit's rules that those decks
+do not flag, the latch-up ties (LU.b) and the space beside wide Metal3 (M3.e), are met by drawing.
+The areas below are that sign-off's, the same in CI of 9426ee7 and in its DRC, LVS and
+extraction checks run alone on the layouts of a6022bb. The cells are not yet placed in a top
+level; the wire loads of the channel's netlist stand for the routing between them.
 
 ============ ==================== ===========
 cell         size (um)            area (um2)
