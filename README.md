@@ -41,7 +41,7 @@ low-pass. The GDS is built by `make layout` and never committed.
 
 ## Results
 
-The figures below come from `.ci/run` of commit 9354264 on a clean clone, that is `signoff run`
+The figures below come from `.ci/run` of commit 28b75ca on a clean clone, that is `signoff run`
 of the three configurations at the five locked corners. All ten cells are simulated from Magic's
 capacitance extraction of their layouts, with the fingers gathered into the schematic's
 instances, and the kit's inverter that loads each comparator output from its layout too; the
@@ -73,15 +73,15 @@ beside the specification's, and `signoff/pending` holds what is not met or not b
 | events_tt (event errors) | 0 | 0 |  |  |  |  |
 | power (mW) | <= 16 | 15.03 |  |  |  |  |
 | jitter, stretch (ps rms) | <= 20 | 513 | 621 | 509 | 436 | 586 |
-| model, Verilog-A against transistors (%) | <= 3 | 2.185 | 2.198 | 1.749 | 2.191 | 2.388 |
+| model, Verilog-A against transistors (%) | <= 3 | 2.186 | 2.197 | 1.748 | 2.190 | 2.389 |
 | project: full_scale_margin (mV) | >= 525 | 591 | 589 | 585 | 590 | 587 |
 | project: energy_gain (mV/pC) | 5.4 to 6.6 | 6.06 | 6.04 | 5.98 | 6.06 | 6.02 |
 | project: model_full_scale, model (mV) | >= 500 | 604 | 602 | 595 | 603 | 601 |
-| project: model_board, model's trim and references through 1 kOhm (%) | <= 3 | 2.185 | 2.198 | 1.749 | 2.191 | 2.388 |
+| project: model_board, model's trim and references through 1 kOhm (%) | <= 3 | 2.186 | 2.197 | 1.748 | 2.190 | 2.389 |
 | project: powerup_drain (V) | <= 1.32 | 0.89 | 0.90 | 1.02 | 0.85 | 0.69 |
 | project: powerup_timing_input (V) | <= 1.32 | 1.08 | 1.06 | 1.17 | 1.06 | 0.93 |
 | project: release_step (mV) | <= 1 | 0.15 | 0.13 | 0.14 | 0.17 | 0.11 |
-| project: trim_current, supplies at zero (uA) | <= 1 | 9.5e-08 | 1.7e-07 | 3.7e-04 | 9.8e-08 | 1.7e-07 |
+| project: trim_current, supplies at zero (uA) | <= 1 | 9.5e-08 | 1.7e-07 | 3.6e-04 | 9.8e-08 | 1.7e-07 |
 | project: baseline_mismatch (mV) | <= 5 | 0.75 |  |  |  |  |
 | project: dark_current (pulses) | 0 | 0 | 0 | 0 | 0 | 0 |
 | project: dark_baseline (mV) | <= 5 | 0.12 | 0.05 | 0.17 | 0.26 | 0.08 |
@@ -107,13 +107,14 @@ The `startup` row is the input node's settling after a fast rise of both supplie
 comparator is ready only once the restorer has settled, and after a supply rise of 100 us or more,
 or a short dropout, that takes far longer (datasheet, Operating conditions).
 
-The sign-off of commit 9354264 took 13.5 minutes of wall time on 8 cores and 76 CPU-minutes
-(user and system time of the whole of `.ci/run` under `/usr/bin/time`, with set-up, the drawing
-and extraction of the ten cells and the tests included, so the simulation alone took less), for
-the three configurations at five corners with every row, mismatch sample and planted fault.
-Earlier whole runs of nearly the same benches, of commits 9426ee7 and d7b063e, took 22.8 and 25.0
-minutes and 131 and 143 CPU-minutes, so the CPU time varies with the machine. Divided over 2
-cores the largest is about 72 minutes, an estimate that has not been run on a 2-core machine.
+The sign-off of commit 28b75ca took 14.7 minutes of wall time on 8 cores and 83 CPU-minutes
+(user and system time of the whole of `.ci/run` as the shell's `time` gives it, with set-up, the
+drawing and extraction of the ten cells and the tests included, so the simulation alone took
+less), for the three configurations at five corners with every row, mismatch sample and planted
+fault. Earlier whole runs of nearly the same benches, of commits 9354264, 9426ee7 and d7b063e,
+took 13.5, 22.8 and 25.0 minutes and 76, 131 and 143 CPU-minutes, so the CPU time varies with the
+machine. Divided over 2 cores the largest is about 72 minutes, an estimate that has not been run
+on a 2-core machine.
 
 `make crossed` runs each block's shortest bench, `ramp` included, at six crossings of the
 specification's ranges that no locked corner combines (ss at -20 C with low supplies and bcs
