@@ -102,25 +102,6 @@ class Row:
         self.tap_end = self.x
         return x, x + footprint
 
-    def resistor(self, first, second, w, l, bends=0):
-        """rppd with an odd number of bends, so both ends face the tap strip."""
-        device = kit.pcell("rppd", w=w, l=l, b=str(bends))
-        x, y = self.x + 0.2, self.device_y
-        top.add(gdstk.Reference(device, (x, y)))
-        # The two ends lie 0.22 um apart and their M3 drops run side by side up to the tracks, so
-        # each drop keeps 0.05 um inside its end: 0.32 um apart, over the 0.24 um that lines wider
-        # than 0.39 um need beside them (M3.e).
-        ends = [box for box in shapes(device, "Metal1")]
-        for net, box in zip((first, second), ends):
-            x0, x1 = x + box[0][0], x + box[1][0]
-            kit.via(top, "Via1", x0, y + box[0][1], x1, y + box[1][1])
-            kit.rect(top, "Metal2", x0, y + box[0][1] - 0.3, x1, y + box[1][1])
-            self.drops.append((net, x0 + 0.05, x1 - 0.05, y + box[0][1], y + box[1][1]))
-        (_, _), (right, height) = device.bounding_box()
-        self.top = max(self.top, y + height + 1.0)
-        self.x = x + right + DEVICE_GAP
-        return x, x + right
-
     def skip(self, distance):
         self.x += distance
 

@@ -138,8 +138,9 @@ by Magic and netgen through it; two of the kit's rules that those decks do not f
 ties (LU.b) and the space beside wide Metal3 (M3.e), are met by drawing (design note on two kit
 rules that the sign-off's DRC does not flag). The cells hold 0.402 mm2 in all; the datasheet
 gives each cell's size and area. The input stage (`rgc` 54269 um2, `aux_amp` 88077 um2) is 35% of
-it, and the restorer (72155 um2) the largest of the seven cells drawn after the core. The planted layout fault (the energy copy drawn
-as two units) fails LVS, and the planted start-up fault fails `startup`.
+it, and the restorer (72155 um2) the largest of the seven cells drawn after the core. The planted
+layout fault (the energy copy drawn as two units) fails LVS, and the planted start-up fault fails
+`startup`.
 
 The model rows compare `model/kiesipm.va`, fitted at each corner from block simulations of the
 channel, with the transistors on the energy peak at 1, 3, 10, 30 and 100 pC, the charges compared;

@@ -42,4 +42,3 @@ Each Metal3 drop is drawn 0.05 um inside its end, 0.32 um from its neighbour; th
 pads, 0.6 um long, stay at the ends' width. In the extraction the wiring capacitance to
 `vdd12` fell from 4.47 fF to 3.13 fF at `d1` and from 5.57 fF to 3.95 fF at `d2`; no other moved
 by more than 0.07 fF.
-`comparator_e` draws no resistor; its script carries the same row code and change.
