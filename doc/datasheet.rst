@@ -59,9 +59,10 @@ oscillate.
 The start-up figure is the input node's settling after a 1 us rise of vdd12, with vdd33 rising in
 1 us beside it or over the 10 us before it. The timing branch is ready only once the restorer has
 settled, and its fast settling needs a fast vdd12 edge. Before that the timing output can pass any
-threshold (it rises to 1.04 V during start-up at ss_cold, startup bench on extracted cells), so
-``out_t`` may fire while the channel starts. After a supply rise of 100 us or more, or a short
-dropout, the timing comparator stays blind long after the supplies settle.
+threshold, so ``out_t`` may fire while the channel starts (the timing output reached 1.04 V at
+ss_cold in a hand run of the startup deck on the extracted cells of a6022bb, with that output
+recorded). After a supply rise of 100 us or more, or a short dropout, the timing comparator stays
+blind long after the supplies settle.
 
 vdd33 must be quiet. Its ripple near 7 MHz reaches the timing output amplified, and a few
 millivolts there fire the timing comparator with no charge.

@@ -53,4 +53,4 @@ prefix, so the bench lists `release_step_mv` as printed.
 - After the core resistor was trimmed, the fast case stopped at 1.35 us at tt, where the aux fold node jumps by 0.8 V as the pair leaves full steering. The bench now uses a 10 ns maximum step, which runs in about 25 s. A 15 ns step still failed.
 - A run that ngspice aborts part way would have been judged on a short record. The bench now treats a record that ends short of its full length as unsettled.
 - At ff_cold the 1 us case stopped at 2.78 us with "timestep too small" once the pedestal's switch had its well moved to the trim pin. The energy output falls through the 0.35 V threshold there as the AC node settles, and the energy comparator's hysteresis snap stalled the step. The previous pedestal passed the same point only because its time steps fell differently. `vth_e` is now 0 V, below anything the energy output reaches.
-- At ss_cold the 1 us case stopped at 4.30 us with "timestep too small" once `comparator_t`'s resistor drops were drawn 0.32 um apart (design note on two kit rules that the sign-off's DRC does not flag). The timing TIA output rises to 1.04 V during start-up at ss_cold, past the 1.0 V of `vth_t`, and the timing comparator's hysteresis snap stalled the step; the earlier layout passed the same crossing only because its time steps fell differently. `vth_t` is now 0 V, like `vth_e`. With it, `signoff sim signoff/kiesipm.toml startup --corner ss_cold` gave settle times of 1.587 us and 6.707 us, a timing input peak of 1.166 V and a release step of 0.136 mV; a hand run of the same deck with the earlier layout and `vth_t` at 1.0 V gave 1.588 us, 6.707 us, 1.166 V and 0.136 mV.
+- At ss_cold the 1 us case stopped at 4.30 us with "timestep too small" once `comparator_t`'s resistor drops were drawn 0.32 um apart (design note on two kit rules that the sign-off's DRC does not flag). The timing TIA output rises to 1.04 V during start-up at ss_cold (hand runs of the bench's deck at ss_cold with `tout` recorded, on the extracted cells before and after that change), past the 1.0 V of `vth_t`, and the timing comparator's hysteresis snap stalled the step; the earlier layout passed the same crossing only because its time steps fell differently. `vth_t` is now 0 V, like `vth_e`. With it, `signoff sim signoff/kiesipm.toml startup --corner ss_cold` gave settle times of 1.587 us and 6.707 us, a timing input peak of 1.166 V and a release step of 0.136 mV; a hand run of the same deck with the earlier layout and `vth_t` at 1.0 V gave 1.588 us, 6.707 us, 1.166 V and 0.136 mV.
